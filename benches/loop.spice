@@ -10,10 +10,15 @@ xdut vin 0 vref ibias en trim0 trim1 trim2 vout cc fbd fba mahlo_open
 ikick vout 0 pwl(0 0 4u 0 4.01u {kick})
 
 * probes, main loop at FB and Miller loop at CC
-vprobe_fb fba fbd dc 0 ac 0
+vprobe_fb fba fbm dc 0 ac 0
 iprobe_fb 0 fba dc 0 ac 0
 vprobe_cc cc vout dc 0 ac 0
 iprobe_cc 0 cc dc 0 ac 0
+
+* main-loop break, closed by default
+* The CC runs alter it to 1 MH and 1 F, so the main loop stays closed at DC and is open above 1 mHz.
+lbreak fbd fbm 1p
+cbreak fba 0 1e-21
 
 .control
 foreach load 0 10u 100u 1m 3m 10m
@@ -22,7 +27,7 @@ foreach load 0 10u 100u 1m 3m 10m
   alterparam kick = $&step
   reset
 
-  * voltage and current runs at each probe
+  * main loop at FB, Miller loop closed
   alter vprobe_fb acmag = 1
   ac dec 40 1k 1g
   write loop_{$load}_fb_voltage.raw v(fba) i(vprobe_fb)
@@ -31,6 +36,14 @@ foreach load 0 10u 100u 1m 3m 10m
   ac dec 40 1k 1g
   write loop_{$load}_fb_current.raw v(fba) i(vprobe_fb)
   alter iprobe_fb acmag = 0
+
+  * small load kick, whose ringing must decay
+  tran 5n 14u
+  write loop_{$load}_kick.raw v(vout)
+
+  * Miller loop at CC, main loop open at AC and closed at DC
+  alter lbreak = 1e6
+  alter cbreak = 1
   alter vprobe_cc acmag = 1
   ac dec 40 1k 1g
   write loop_{$load}_cc_voltage.raw v(cc) i(vprobe_cc)
@@ -39,10 +52,8 @@ foreach load 0 10u 100u 1m 3m 10m
   ac dec 40 1k 1g
   write loop_{$load}_cc_current.raw v(cc) i(vprobe_cc)
   alter iprobe_cc acmag = 0
-
-  * small load kick, whose ringing must decay
-  tran 5n 14u
-  write loop_{$load}_kick.raw v(vout)
+  alter lbreak = 1e-12
+  alter cbreak = 1e-21
   destroy all
 end
 .endc

@@ -204,20 +204,6 @@ def worst_max(named):
     return max(checked_figures(named), key=lambda item: item[1])
 
 
-def distance_from_180(phase_margin_deg):
-    """Return how far a crossing's phase lies from -180 degrees, whichever way round.
-
-    crossings() gives 180 plus the unwrapped phase. A loop whose phase has
-    risen through +180 (a probe that sees right-half-plane poles of the
-    other loop) would read above 180 there, so the margin is folded into
-    0 to 180 degrees.
-    """
-    if not math.isfinite(phase_margin_deg):
-        raise ValueError("the phase margin is not a finite number")
-    folded = phase_margin_deg % 360.0
-    return min(folded, 360.0 - folded)
-
-
 def peak_to_peak(time, values, start, stop):
     """Return max minus min of a waveform between two times; raise if the window is not covered."""
     time = numpy.asarray(time, dtype=float)

@@ -71,10 +71,9 @@ def loop(folder):
             if not found:
                 raise ValueError(f"the {probe} loop gain at {load} never crosses 0 dB")
             for number, crossing in enumerate(found):
-                margin = measure.distance_from_180(crossing.phase_margin)
-                margins[f"{probe} {load} crossing {number + 1}"] = margin
+                margins[f"{probe} {load} crossing {number + 1}"] = crossing.phase_margin
                 print(f"post: {probe} at {load}: {crossing.direction} 0 dB at {crossing.frequency:.4g} Hz,"
-                      f" {margin:.1f} degrees from 180", file=sys.stderr)
+                      f" signed margin {crossing.phase_margin:.1f} degrees", file=sys.stderr)
             if probe == "fb":
                 peaking[load] = measure.gain_peaking_db(freq, gain / (1 + gain))
         ratio = kick_ratio(folder, load)
