@@ -1,7 +1,7 @@
 * MAHLO bench surroundings
 
 * defaults, overridden by a bench's own .param lines after the include
-.param iload=10m iload_step=0 t_step=1 t_edge=1u t_back=2
+.param iload=10m iload_step=0 t_step=1 t_edge=1u t_back=2 cpll=50p
 .param t_en=1u t_ibias=0 ib0=1u trim0=0 trim1=0 trim2=0 en0=0 en_level={vdd} en_ramp=0 t_en_ramp=1n
 .param t_en_off=3 t_en_on=4
 
@@ -33,4 +33,4 @@ vload_sense load_src 0 0
 
 * lumped PLL load, 50 pF of decoupling behind 2 Ohm of grid
 rpll vout pll_mid 2
-cpll pll_mid 0 50p
+cpll pll_mid 0 {cpll}
