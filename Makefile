@@ -4,7 +4,7 @@ CONFIG := signoff/mahlo.toml
 BENCHES := regulate dc noise loop psrr iq startup biasstart loadstep
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff crossings noload plots clean
+.PHONY: all test pytest signoff crossings noload plots layout clean
 
 # run every bench once at tt and print the table
 # A missed row is printed and does not stop the loop; a run without figures does.
@@ -39,6 +39,10 @@ noload:
 	@for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim $(CONFIG) noload --corner $$corner --schematic 2>&1 | head -n 1; \
 	done
+
+# core layout into build/gds
+layout: | build
+	$(PYTHON) layout/core.py
 
 # datasheet plots from the tt runs of make
 plots:

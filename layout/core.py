@@ -1,0 +1,242 @@
+# MAHLO core layout
+
+import os
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "layout")
+OUT = os.path.join(ROOT, "build", "gds")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+LAYER = {"diff": (65, 20), "tap": (65, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+         "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
+# cut: lower layer, upper layer, size, lower enclosure, upper enclosure
+VIA = {"mcon": ("li", "met1", 0.17, 0.0, 0.06), "via1": ("met1", "met2", 0.15, 0.085, 0.085),
+       "via2": ("met2", "met3", 0.2, 0.085, 0.065), "via3": ("met3", "met4", 0.2, 0.09, 0.065)}
+WIDTH = {"met1": 0.23, "met2": 0.3, "met3": 0.4, "met4": 0.4}
+TRACK = 0.8     # met2 track pitch in a channel
+SPINE = 1.2     # met3 spine pitch
+MARGIN = 1.2    # channel edge to its first track
+GAP = 0.6       # between the guard rings of unlike neighbours
+
+
+# Generate the device cells in Magic
+def generate(prefix, units):
+    os.makedirs(WORK, exist_ok=True)
+    script = []
+    for name, (device, parameters) in units.items():
+        cell = f"{prefix}_{name}"
+        script += [f"cellname create {cell}", f"load {cell}", "box 0 0 0 0",
+                   f"set p [sky130::sky130_fd_pr__{device}_defaults]",
+                   f"foreach {{key value}} {{{parameters}}} {{dict set p $key $value}}",
+                   f"sky130::sky130_fd_pr__{device}_draw $p", f"gds write {cell}.gds"]
+    script.append("quit -noprompt")
+    path = os.path.join(WORK, f"{prefix}.tcl")
+    with open(path, "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    print(f"generating {len(units)} device cells for {prefix} in Magic", flush=True)
+    with open(os.path.join(WORK, f"{prefix}.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, path],
+                       cwd=WORK, stdout=log, stderr=subprocess.STDOUT, check=True)
+    cells = {}
+    for name in units:
+        library = gdstk.read_gds(os.path.join(WORK, f"{prefix}_{name}.gds"))
+        cells[name] = library.top_level()[0]
+    return cells
+
+
+# Find a device cell's wiring points
+def boxes(cell, layer):
+    found = [p.bounding_box() for p in cell.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1])]
+    return sorted(found, key=lambda box: (box[0][0], box[0][1]))
+
+
+def pins(cell):
+    ring = cell.bounding_box() if not boxes(cell, "tap") else (
+        (min(b[0][0] for b in boxes(cell, "tap")), min(b[0][1] for b in boxes(cell, "tap"))),
+        (max(b[1][0] for b in boxes(cell, "tap")), max(b[1][1] for b in boxes(cell, "tap"))))
+    diffusion = boxes(cell, "diff")
+    if diffusion:
+        bottom = min(b[0][1] for b in diffusion)
+        stripes = [((b[0][0] + b[1][0]) / 2, b[1][1], False) for b in boxes(cell, "met1") if b[1][1] > bottom]
+        gates = [((b[0][0] + b[1][0]) / 2, b[0][1], False) for b in boxes(cell, "met1") if b[1][1] <= bottom]
+        top = max(b[1][1] for b in boxes(cell, "li"))
+        body = ((ring[0][0] + ring[1][0]) / 2, top - 0.085, True)
+        return {"up": stripes, "down": gates, "body": body, "ring": ring}
+    ends = [b for b in boxes(cell, "li") if b[1][0] < ring[1][0] - 0.2 and b[0][0] > ring[0][0] + 0.2
+            and b[1][1] < ring[1][1] - 0.2 and b[0][1] > ring[0][1] + 0.2]
+    ends.sort(key=lambda b: b[0][1])
+    low, high = ends[0], ends[-1]
+    return {"up": [((high[0][0] + high[1][0]) / 2, (high[0][1] + high[1][1]) / 2, True)],
+            "down": [((low[0][0] + low[1][0]) / 2, (low[0][1] + low[1][1]) / 2, True)],
+            "body": None, "ring": ring}
+
+
+# Draw wires and vias
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rectangle(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+
+def wire(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    half = WIDTH[layer] / 2
+    if x0 == x1:
+        rectangle(cell, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    else:
+        rectangle(cell, layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+
+
+def via(cell, name, x, y):
+    lower, upper, size, below, above = VIA[name]
+    x, y = snap(x), snap(y)
+    for layer, grow in ((name, 0), (lower, below), (upper, above)):
+        half = size / 2 + grow
+        rectangle(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def label(cell, layer, text, x, y):
+    number = LAYER[layer][0]
+    cell.add(gdstk.Label(text, (x, y), layer=number, texttype=5))
+    rectangle(cell, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=number, datatype=16))
+
+
+# Place rows of devices and wire them through channels
+# Rows run from the bottom up. Terminals that face up (drains, sources, bodies, a resistor's top end) drop to
+# the channel above their row, those that face down (gates, a resistor's lower end) to the channel below.
+# Each net has one met2 track in each channel it touches, and its tracks meet on one met3 spine right of the rows.
+def place(top, cells, rows, ports):
+    channels = [{"low": [], "high": []} for _ in range(len(rows) + 1)]
+    stubs = []
+    y = 0.0
+    heights = []
+    for index, row in enumerate(rows):
+        lower = [net for _, nets in row for net in nets["down"]]
+        channels[index]["high"] = list(dict.fromkeys(lower))
+        heights.append(max(pins(cells[unit])["ring"][1][1] - pins(cells[unit])["ring"][0][1] for unit, _ in row))
+    for index, row in enumerate(rows):
+        upper = [net for _, nets in row for net in nets["up"] + nets["body"]]
+        channels[index + 1]["low"] = list(dict.fromkeys(upper))
+
+    # Stack channels and rows
+    base = []
+    for index, channel in enumerate(channels):
+        tracks = channel["low"] + channel["high"]
+        channel["y"] = {}
+        for slot, net in enumerate(channel["low"]):
+            channel["y"][("low", net)] = y + MARGIN + slot * TRACK
+        for slot, net in enumerate(channel["high"]):
+            channel["y"][("high", net)] = y + MARGIN + (len(channel["low"]) + slot) * TRACK
+        y += 2 * MARGIN + max(len(tracks) - 1, 0) * TRACK
+        if index < len(rows):
+            base.append(y)
+            y += heights[index]
+
+    # Place each row's units side by side
+    right = 0.0
+    for index, row in enumerate(rows):
+        x = 0.0
+        previous = None
+        for unit, nets in row:
+            found = pins(cells[unit])
+            (left, bottom), (edge, _) = found["ring"]
+            if previous is not None:
+                x += -0.17 if previous == unit else GAP
+            origin = (x - left, base[index] - bottom)
+            top.add(gdstk.Reference(cells[unit], origin))
+            x += edge - left
+            previous = unit
+            for (px, py, contact), net in zip(found["up"], nets["up"]):
+                stubs.append((origin[0] + px, origin[1] + py, contact, net, channels[index + 1]["y"][("low", net)]))
+            if found["body"] and nets["body"]:
+                px, py, contact = found["body"]
+                stubs.append((origin[0] + px, origin[1] + py, contact, nets["body"][0],
+                              channels[index + 1]["y"][("low", nets["body"][0])]))
+            for (px, py, contact), net in zip(found["down"], nets["down"]):
+                stubs.append((origin[0] + px, origin[1] + py, contact, net, channels[index]["y"][("high", net)]))
+        right = max(right, x)
+
+    # Drop each terminal to its track
+    reach = {}
+    for x, y0, contact, net, y1 in stubs:
+        if contact:
+            via(top, "mcon", x, y0)
+        wire(top, "met1", x, y0, x, y1)
+        via(top, "via1", x, y1)
+        reach.setdefault((net, y1), []).append(x)
+
+    # Run tracks to the spines
+    nets = list(dict.fromkeys(net for net, _ in reach))
+    spine = {net: right + 3.0 + slot * SPINE for slot, net in enumerate(nets)}
+    for (net, y), xs in reach.items():
+        wire(top, "met2", min(xs), y, spine[net], y)
+        via(top, "via2", spine[net], y)
+    for net in nets:
+        ys = [y for other, y in reach if other == net]
+        wire(top, "met3", spine[net], min(ys), spine[net], max(ys) + 0.01)
+        if net in ports:
+            label(top, "met3", net, spine[net], min(ys))
+    return spine, reach
+
+
+# Unpack a MOS unit's nets
+def mos(drain, gate, source, body, fingers=1):
+    stripes = [source if finger % 2 == 0 else drain for finger in range(fingers + 1)]
+    return {"up": stripes, "down": [gate] * fingers, "body": [body]}
+
+
+def resistor(top, bottom):
+    return {"up": [top], "down": [bottom], "body": []}
+
+
+# Draw the bias block
+def draw_bias(library):
+    units = {
+        "n_core": ("nfet_01v8", "w 2 l 2 full_metal 0 topc 0 botc 1"),
+    }
+    n = mos
+    rows = [
+        [("n_core", n("VSS", "VSS", "VSS", "VSS")), ("n_core", n("NB", "NB", "rtop", "VSS")),
+         ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("NB", "NB", "VSS", "VSS")),
+         ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("VSS", "VSS", "VSS", "VSS"))],
+    ]
+    ports = "VIN VSS IBIAS EN ENB NB PB NC PC NBL RDY".split()
+    cells = generate("mahlo_bias", units)
+    top = gdstk.Cell("mahlo_bias")
+    place(top, cells, rows, ports)
+    library.add(top, *top.dependencies(True))
+    return top
+
+
+# Draw the error amplifier
+# Return None while the amplifier is not drawn, so that only the bias block is written.
+def draw_ea(library):
+    return None
+
+
+# Write each block's GDS
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for name, draw in (("mahlo_bias", draw_bias), ("mahlo_ea", draw_ea)):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = draw(library)
+        if top is None:
+            print(f"{name}: not drawn yet", flush=True)
+            continue
+        path = os.path.join(OUT, f"{name}.gds")
+        library.write_gds(path)
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um written to {os.path.relpath(path, ROOT)}", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
