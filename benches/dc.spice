@@ -1,42 +1,54 @@
 * MAHLO dc: accuracy over line and load, and low-supply line deviation
 .include ../ip/mahlo.spice
 .include load.spice
-.param en0=1 vin_dc=1.8 en_level=1.8 iload=0
+.param en0=1 en_level=0 en_track=1 iload=0
 
-vin vin 0 {vin_dc}
+vin vin 0 dc 1.8
 xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo
 
+* load reference, 0 to 10 mA at the sink by steps of a knob
+* The load sink mirrors 100:1, so the knob's table gives the load over 100.
+vload_knob load_knob 0 dc 0
+bload_ref 0 load_gate i = pwl(v(load_knob), 0, 0, 1, 0.1u, 2, 1u, 3, 10u, 4, 30u, 5, 100u)
+
 .control
-* sweep line and load, keep the worst error
-set worst = 0
-set v162 = 0
-set v180 = 0
-foreach supply 1.62 1.71 1.80 1.89 1.98
-  foreach load 0 10u 100u 1m 3m 10m
-    alterparam vin_dc = $supply
-    alterparam en_level = $supply
-    alterparam iload = $load
-    reset
-    op
-    let err = abs(v(vout) - 1.2) / 1.2 * 100
-    let vo = v(vout)
-    echo "point $supply V $load A: $&vo"
-    if err > $worst
-      set worst = "$&err"
-    end
-    if $load eq 10m
-      if $supply eq 1.62
-        set v162 = "$&vo"
-      end
-      if $supply eq 1.80
-        set v180 = "$&vo"
-      end
-    end
-  end
+* Sweep line outside and load inside as one dc analysis.
+* Each point starts from the one before, so only the first is a cold operating point.
+option itl1=400 itl2=400
+dc vload_knob 0 5 1 vin 1.62 1.98 0.09
+let points = length(v(vout))
+echo "dc points: $&points operating points of one dc analysis, the first from a cold start, each other one from the point before"
+if points ne 30
+  echo "dc: expected 30 points"
+  print v(vout)[30]
 end
-let vout_error_pct = $worst
-let line_dev_pct = abs($v162 - $v180) / $v180 * 100
+
+* report every point
+let loads = vector(6)
+let loads[0] = 0
+let loads[1] = 10e-6
+let loads[2] = 100e-6
+let loads[3] = 1e-3
+let loads[4] = 3e-3
+let loads[5] = 10e-3
+let k = 0
+while k < 30
+  let supply = v(vin)[k]
+  let load = i(vload_sense)[k]
+  let vo = v(vout)[k]
+  echo "point $&supply V, load $&load A: $&vo V"
+  let k = k + 1
+end
+
+* worst error and line deviation at 10 mA
+let error = abs(v(vout) - 1.2) / 1.2 * 100
+let vout_error_pct = vecmax(error)
+let v162 = v(vout)[5]
+let v180 = v(vout)[17]
+let line_dev_pct = abs(v162 - v180) / v180 * 100
 print vout_error_pct line_dev_pct
-echo "vout at 10 mA: $v162 V at 1.62 V, $v180 V at 1.80 V"
+let s162 = v(vin)[5]
+let s180 = v(vin)[17]
+echo "vout at 10 mA: $&v162 V at $&s162 V, $&v180 V at $&s180 V"
 .endc
 .end

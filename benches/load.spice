@@ -3,7 +3,7 @@
 * defaults, overridden by a bench's own .param lines after the include
 .param iload=10m iload_step=0 t_step=1 t_edge=1u t_back=2 cpll=50p
 .param t_en=1u t_ibias=0 ib0=1u trim0=0 trim1=0 trim2=0 en0=0 en_level={vdd} en_ramp=0 t_en_ramp=1n
-.param t_en_off=3 t_en_on=4
+.param t_en_off=3 t_en_on=4 en_track=0
 
 * reference, 0.9 V behind 10 kOhm
 vref_src vref_src 0 dc 0.9 ac 0
@@ -14,7 +14,9 @@ ibias_src 0 ibias pwl(0 {ib0} {t_ibias+1n} {ib0} {t_ibias+1u} 1u)
 ribias ibias 0 100meg
 
 * enable and trim drivers, 1 kOhm and 1 ns edges
-ven_src en_src 0 pwl(0 {en0*en_level*(1-en_ramp)} {t_en_ramp} {en0*en_level} {t_en} {en0*en_level} {t_en+1n} {en_level}
+* en_track = 1 lets EN follow VIN, for benches that sweep the supply
+een_base en_base 0 vin 0 {en_track}
+ven_src en_src en_base pwl(0 {en0*en_level*(1-en_ramp)} {t_en_ramp} {en0*en_level} {t_en} {en0*en_level} {t_en+1n} {en_level}
 + {t_en_off} {en_level} {t_en_off+1n} 0 {t_en_on} 0 {t_en_on+1n} {en_level})
 ren en_src en 1k
 vtrim0_src trim0_src 0 {trim0*en_level}
