@@ -9,7 +9,7 @@ xcore_n2c pmirror NB rtop VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.
 xcore_n2d pmirror NB rtop VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 as four units
 xcore_p1 NB pmirror VIN VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt for a live core below 1.1 V, L 4u for line rejection
 xcore_p2 pmirror pmirror VIN VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt, matches xcore_p1
-xcore_r rtop VSS VSS sky130_fd_pr__res_high_po w=1 l=56.25 $ 5.0 uA at tt, w 1u against poly CD
+xcore_r rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=79.79 $ 5.0 uA at tt, w 1.41u against poly CD, a width that the kit characterises
 
 * Copy the core current into PB
 xpb_n1 PB NB pbstack VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series, 2.3 uA

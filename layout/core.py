@@ -11,16 +11,16 @@ WORK = os.path.join(ROOT, "build", "layout")
 OUT = os.path.join(ROOT, "build", "gds")
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
-LAYER = {"diff": (65, 20), "tap": (65, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+LAYER = {"nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20), "diff": (65, 20), "tap": (65, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
          "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
 # cut: lower layer, upper layer, size, lower enclosure, upper enclosure
 VIA = {"mcon": ("li", "met1", 0.17, 0.0, 0.06), "via1": ("met1", "met2", 0.15, 0.085, 0.085),
        "via2": ("met2", "met3", 0.2, 0.085, 0.065), "via3": ("met3", "met4", 0.2, 0.09, 0.065)}
-WIDTH = {"met1": 0.23, "met2": 0.3, "met3": 0.4, "met4": 0.4}
+WIDTH = {"met1": 0.23, "met2": 0.32, "met3": 0.4, "met4": 0.4}
 TRACK = 0.8     # met2 track pitch in a channel
 SPINE = 1.2     # met3 spine pitch
 MARGIN = 1.2    # channel edge to its first track
-GAP = 0.6       # between the guard rings of unlike neighbours
+GAP = 0.5       # between the guard rings of unlike neighbours, for the 0.84 um rpm spacing
 
 
 # Generate the device cells in Magic
@@ -29,6 +29,11 @@ def generate(prefix, units):
     script = []
     for name, (device, parameters) in units.items():
         cell = f"{prefix}_{name}"
+        # Keep guard rings on li alone, so that met1 stubs may cross them, and gate contacts below
+        if "fet" in device:
+            parameters = "full_metal 0 topc 0 botc 1 " + parameters
+        elif "res" in device:
+            parameters = "full_metal 0 " + parameters
         script += [f"cellname create {cell}", f"load {cell}", "box 0 0 0 0",
                    f"set p [sky130::sky130_fd_pr__{device}_defaults]",
                    f"foreach {{key value}} {{{parameters}}} {{dict set p $key $value}}",
@@ -63,16 +68,20 @@ def pins(cell):
         bottom = min(b[0][1] for b in diffusion)
         stripes = [((b[0][0] + b[1][0]) / 2, b[1][1], False) for b in boxes(cell, "met1") if b[1][1] > bottom]
         gates = [((b[0][0] + b[1][0]) / 2, b[0][1], False) for b in boxes(cell, "met1") if b[1][1] <= bottom]
-        top = max(b[1][1] for b in boxes(cell, "li"))
-        body = ((ring[0][0] + ring[1][0]) / 2, top - 0.085, True)
+        # Tie the body on the ring's left side, clear of the stripes of a short device
+        side = max((b for b in boxes(cell, "li") if b[0][0] < ring[0][0] + 0.01), key=lambda b: b[1][1])
+        body = (side[0][0] + 0.085, side[1][1] - 0.085, True)
         return {"up": stripes, "down": gates, "body": body, "ring": ring}
     ends = [b for b in boxes(cell, "li") if b[1][0] < ring[1][0] - 0.2 and b[0][0] > ring[0][0] + 0.2
             and b[1][1] < ring[1][1] - 0.2 and b[0][1] > ring[0][1] + 0.2]
     ends.sort(key=lambda b: b[0][1])
-    low, high = ends[0], ends[-1]
-    return {"up": [((high[0][0] + high[1][0]) / 2, (high[0][1] + high[1][1]) / 2, True)],
-            "down": [((low[0][0] + low[1][0]) / 2, (low[0][1] + low[1][1]) / 2, True)],
-            "body": None, "ring": ring}
+    points = []
+    for end in (ends[0], ends[-1]):
+        # Use the generator's own met1 where it put one on a resistor's end
+        metal = [b for b in boxes(cell, "met1") if b[0][1] < end[1][1] and b[1][1] > end[0][1]]
+        end = metal[0] if metal else end
+        points.append(((end[0][0] + end[1][0]) / 2, (end[0][1] + end[1][1]) / 2, not metal))
+    return {"up": [points[1]], "down": [points[0]], "body": None, "ring": ring}
 
 
 # Draw wires and vias
@@ -110,6 +119,20 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=number, datatype=16))
 
 
+# Fill well and implant between unlike neighbours, where both carry them at the facing edges
+def bridge(top, before, first, after, second):
+    outer = (before.bounding_box()[1][0] + first[0], after.bounding_box()[0][0] + second[0])
+    for layer in ("nwell", "nsdm", "psdm"):
+        near = [b for b in boxes(before, layer) if b[1][0] + first[0] > outer[0] - 0.2]
+        far = [b for b in boxes(after, layer) if b[0][0] + second[0] < outer[1] + 0.2]
+        if near and far:
+            low = max(min(b[0][1] for b in near) + first[1], min(b[0][1] for b in far) + second[1])
+            high = min(max(b[1][1] for b in near) + first[1], max(b[1][1] for b in far) + second[1])
+            right = max(b[1][0] for b in near) + first[0]
+            left = min(b[0][0] for b in far) + second[0]
+            rectangle(top, layer, right - 0.01, low, left + 0.01, high)
+
+
 # Place rows of devices and wire them through channels
 # Rows run from the bottom up. Terminals that face up (drains, sources, bodies, a resistor's top end) drop to
 # the channel above their row, those that face down (gates, a resistor's lower end) to the channel below.
@@ -117,6 +140,7 @@ def label(cell, layer, text, x, y):
 def place(top, cells, rows, ports):
     channels = [{"low": [], "high": []} for _ in range(len(rows) + 1)]
     stubs = []
+    bands = []
     y = 0.0
     heights = []
     for index, row in enumerate(rows):
@@ -139,6 +163,7 @@ def place(top, cells, rows, ports):
         y += 2 * MARGIN + max(len(tracks) - 1, 0) * TRACK
         if index < len(rows):
             base.append(y)
+            bands.append((y, y + heights[index]))
             y += heights[index]
 
     # Place each row's units side by side
@@ -152,9 +177,11 @@ def place(top, cells, rows, ports):
             if previous is not None:
                 x += -0.17 if previous == unit else GAP
             origin = (x - left, base[index] - bottom)
+            if previous not in (None, unit):
+                bridge(top, cells[previous], last, cells[unit], origin)
             top.add(gdstk.Reference(cells[unit], origin))
             x += edge - left
-            previous = unit
+            previous, last = unit, origin
             for (px, py, contact), net in zip(found["up"], nets["up"]):
                 stubs.append((origin[0] + px, origin[1] + py, contact, net, channels[index + 1]["y"][("low", net)]))
             if found["body"] and nets["body"]:
@@ -182,10 +209,18 @@ def place(top, cells, rows, ports):
         via(top, "via2", spine[net], y)
     for net in nets:
         ys = [y for other, y in reach if other == net]
-        wire(top, "met3", spine[net], min(ys), spine[net], max(ys) + 0.01)
+        wire(top, "met3", spine[net], min(ys) - 0.3, spine[net], max(ys) + 0.3)
         if net in ports:
             label(top, "met3", net, spine[net], min(ys))
-    return spine, reach
+        spine[net] = (spine[net], min(ys), max(ys))
+    return spine, bands
+
+
+# Reach a net's spine at any height
+def branch(top, spine, net, y):
+    x, low, high = spine[net]
+    wire(top, "met3", x, min(y, low), x, max(y, high))
+    return x
 
 
 # Unpack a MOS unit's nets
@@ -201,18 +236,77 @@ def resistor(top, bottom):
 # Draw the bias block
 def draw_bias(library):
     units = {
-        "n_core": ("nfet_01v8", "w 2 l 2 full_metal 0 topc 0 botc 1"),
+        "n_core": ("nfet_01v8", "w 2 l 2"),                  # multiplier sinks and PB copies
+        "n_ref": ("nfet_01v8", "w 2 l 4"),                   # IBIAS references
+        "n_cascode": ("nfet_01v8", "w 2 l 1"),               # NC replica stack
+        "n_switch": ("nfet_01v8", "w 1 l 0.5"),
+        "n_nor": ("nfet_01v8", "w 0.5 l 0.5"),
+        "p_core": ("pfet_01v8_lvt", "w 10 l 4"),             # a quarter of xcore_p1 or xcore_p2, and xnc_p
+        "p_detect": ("pfet_01v8_lvt", "w 8 l 4"),
+        "p_pb": ("pfet_01v8", "w 8.85 l 2"),
+        "p_switch": ("pfet_01v8", "w 1 l 0.5"),
+        "p_pullup": ("pfet_01v8_lvt", "w 0.42 l 20"),
+        "p_filter": ("pfet_01v8", "w 25 l 20 nf 5"),         # xpc_c, in its own well at VSS
+        "r_core": ("res_high_po_1p41", "l 79.79"),
+        "r_cascode": ("res_high_po_0p35", "l 77.63 nx 3 snake 1"),   # 229 um in three legs
+        "r_bleed": ("res_high_po_0p35", "l 100"),
+        "r_filter": ("res_high_po_0p35", "l 96.78 nx 31 snake 1"),   # 3000 um in 31 legs
     }
-    n = mos
+    n = p = mos
     rows = [
-        [("n_core", n("VSS", "VSS", "VSS", "VSS")), ("n_core", n("NB", "NB", "rtop", "VSS")),
-         ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("NB", "NB", "VSS", "VSS")),
-         ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("VSS", "VSS", "VSS", "VSS"))],
+        [("r_core", resistor("rtop", "VSS")), ("r_cascode", resistor("ncres", "VSS")),
+         ("r_bleed", resistor("IBIAS", "NBL")), ("r_filter", resistor("rtop", "PC"))],
+        [("n_core", n("VSS", "VSS", "VSS", "VSS")), ("n_core", n("PB", "NB", "pbstack", "VSS")),
+         ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("pmirror", "NB", "rtop", "VSS")),
+         ("n_core", n("NB", "NB", "VSS", "VSS")),
+         ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("pmirror", "NB", "rtop", "VSS")),
+         ("n_core", n("pbstack", "NB", "VSS", "VSS")), ("n_core", n("VSS", "VSS", "VSS", "VSS"))],
+        [("n_ref", n("VSS", "VSS", "VSS", "VSS")), ("n_ref", n("IBIAS", "IBIAS", "VSS", "VSS")),
+         ("n_ref", n("sense", "IBIAS", "detstack1", "VSS")), ("n_ref", n("detstack1", "IBIAS", "detstack2", "VSS")),
+         ("n_ref", n("detstack2", "IBIAS", "detstack3", "VSS")), ("n_ref", n("detstack3", "IBIAS", "VSS", "VSS")),
+         ("n_ref", n("hysstack1", "IBIAS", "hysstack2", "VSS")), ("n_ref", n("hysstack2", "IBIAS", "VSS", "VSS")),
+         ("n_ref", n("busystack", "IBIAS", "VSS", "VSS")), ("n_ref", n("busystack", "IBIAS", "VSS", "VSS")),
+         ("n_ref", n("kick", "IBIAS", "VSS", "VSS")), ("n_ref", n("VSS", "VSS", "VSS", "VSS")),
+         ("n_cascode", n("NC", "NC", "ncstack1", "VSS")), ("n_cascode", n("ncstack1", "NC", "ncstack2", "VSS")),
+         ("n_cascode", n("ncstack2", "NC", "ncstack3", "VSS")), ("n_cascode", n("ncstack3", "NC", "ncres", "VSS"))],
+        [("n_switch", n("sense", "ENB", "VSS", "VSS")), ("n_switch", n("sense", "busy", "hysstack1", "VSS")),
+         ("n_switch", n("busy", "sense", "busystack", "VSS")), ("n_switch", n("pmirror", "busy", "kick", "VSS")),
+         ("n_switch", n("NB", "ENB", "VSS", "VSS")), ("n_switch", n("NC", "ENB", "VSS", "VSS")),
+         ("n_switch", n("IBIAS", "ENB", "VSS", "VSS")),
+         ("n_nor", n("RDY", "busy", "VSS", "VSS")), ("n_nor", n("RDY", "ENB", "VSS", "VSS"))],
+        [("p_core", p("VIN", "VIN", "VIN", "VIN")), ("p_core", p("NB", "pmirror", "VIN", "VIN")),
+         ("p_core", p("pmirror", "pmirror", "VIN", "VIN")), ("p_core", p("NB", "pmirror", "VIN", "VIN")),
+         ("p_core", p("pmirror", "pmirror", "VIN", "VIN")), ("p_core", p("pmirror", "pmirror", "VIN", "VIN")),
+         ("p_core", p("NB", "pmirror", "VIN", "VIN")), ("p_core", p("pmirror", "pmirror", "VIN", "VIN")),
+         ("p_core", p("NB", "pmirror", "VIN", "VIN")), ("p_core", p("NC", "pmirror", "VIN", "VIN")),
+         ("p_core", p("VIN", "VIN", "VIN", "VIN")), ("p_detect", p("sense", "pmirror", "VIN", "VIN"))],
+        [("p_pb", p("PB", "PB", "VIN", "VIN")),
+         ("p_switch", p("busy", "EN", "VIN", "VIN")), ("p_switch", p("rdyup", "ENB", "VIN", "VIN")),
+         ("p_switch", p("RDY", "busy", "rdyup", "VIN")), ("p_switch", p("pmirror", "EN", "VIN", "VIN")),
+         ("p_switch", p("PB", "EN", "VIN", "VIN")),
+         ("p_pullup", p("busyup1", "VSS", "VIN", "VIN")), ("p_pullup", p("busyup2", "VSS", "busyup1", "VIN")),
+         ("p_pullup", p("busyup3", "VSS", "busyup2", "VIN")), ("p_pullup", p("busy", "VSS", "busyup3", "VIN"))],
+        [("p_filter", mos("VSS", "PC", "VSS", "VSS", fingers=5))],
     ]
     ports = "VIN VSS IBIAS EN ENB NB PB NC PC NBL RDY".split()
+
+    # Place and wire the rows
     cells = generate("mahlo_bias", units)
     top = gdstk.Cell("mahlo_bias")
-    place(top, cells, rows, ports)
+    spine, bands = place(top, cells, rows, ports)
+
+    # Add xbusy_c beside the spines, its top plate (c0) on VIN, its bottom plate (c1) on busy
+    capacitor = generate("mahlo_bias_cap", {"c_busy": ("cap_mim_m3_1", "w 4 l 4")})["c_busy"]
+    (left, bottom), (right, upper) = capacitor.bounding_box()
+    y = (bands[0][0] + bands[0][1]) / 2
+    x = max(x for x, _, _ in spine.values()) + 3.0 - left
+    top.add(gdstk.Reference(capacitor, (x, y)))
+    plate = boxes(capacitor, "met4")[0]
+    via(top, "via3", branch(top, spine, "VIN", y), y)
+    wire(top, "met4", spine["VIN"][0], y, x + plate[0][0] + 0.5, y)
+    via(top, "via2", branch(top, spine, "busy", y - 1.5), y - 1.5)
+    wire(top, "met2", spine["busy"][0], y - 1.5, x + right - 0.6, y - 1.5)
+    via(top, "via2", x + right - 0.6, y - 1.5)
     library.add(top, *top.dependencies(True))
     return top
 
