@@ -18,7 +18,7 @@ bload_ref 0 load_gate i = pwl(v(load_knob), 0, 0, 1, 0.1u, 2, 1u, 3, 10u, 4, 30u
 option itl1=400 itl2=400
 dc vload_knob 0 5 1 vin 1.62 1.98 0.09
 let points = length(v(vout))
-echo "dc points: $&points operating points of one dc analysis, each started from the point before, none from a transient"
+echo "dc points: $&points operating points of one dc analysis, each started from the point before"
 if points ne 30
   echo "dc: expected 30 points"
   print v(vout)[30]

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -87,11 +88,42 @@ def loop(folder):
     print(f"peaking_db = {measure.worst_max(peaking)[1]:.3f}")
 
 
+DC_POINTS = 30
+
+
+def operating_points(log_text):
+    """Count how the dc points converged, from ngspice's notes in the deck's log.
+
+    Returns (points, gmin, transient): the points the deck reported, the
+    operating points that needed gmin or source stepping, and those that fell
+    back to ngspice's transient operating point.
+    """
+    points = len(re.findall(r"(?m)^point ", log_text))
+    stepped = len(re.findall(r"(?m)^Note: (?:Dynamic gmin|True gmin|Source) stepping completed", log_text))
+    transient = len(re.findall(r"(?m)^Note: Transient op started", log_text))
+    return points, stepped, transient
+
+
+def dc(folder):
+    """Check that every dc point is an operating point, none from the transient fallback."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit("post: the dc run left no run.log")
+    points, stepped, transient = operating_points(log.read_text())
+    if points != DC_POINTS:
+        raise SystemExit(f"post: the dc run reported {points} points, not {DC_POINTS}")
+    print(f"post: {points} dc points, each started from the point before; "
+          f"{stepped} needed gmin or source stepping, {transient} fell back to a transient", file=sys.stderr)
+    if transient:
+        raise SystemExit("post: a dc point converged only by the transient fallback, so the figures may be unsettled")
+    print(f"dc_transient_points = {transient}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["noise", "loop"])
+    parser.add_argument("bench", choices=["noise", "loop", "dc"])
     args = parser.parse_args(argv)
-    {"noise": noise, "loop": loop}[args.bench](run_folder())
+    {"noise": noise, "loop": loop, "dc": dc}[args.bench](run_folder())
 
 
 if __name__ == "__main__":
