@@ -312,9 +312,138 @@ def draw_bias(library):
 
 
 # Draw the error amplifier
-# Return None while the amplifier is not drawn, so that only the bias block is written.
 def draw_ea(library):
-    return None
+    # Size the units from the schematic: device, then w, l and fingers of one unit
+    units = {
+        "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
+        "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmt, xmbn
+        "mirror": ("nfet_01v8", "w 4 l 1 nf 2"),             # xmmd, xmmo: four units each, interdigitated
+        "stage2": ("nfet_01v8", "w 10 l 0.5 nf 15"),         # xm5 in four units
+        "n_short": ("nfet_01v8", "w 1 l 0.15"),              # xmdr, xmri, xmdi2n
+        "n_slow": ("nfet_01v8", "w 1 l 0.5"),                # xmdi1n
+        "n_hold": ("nfet_01v8", "w 2 l 0.15"),               # xmx1, xmx2
+        "n_pull": ("nfet_01v8", "w 2 l 0.5"),                # xmpd
+        "n_delay": ("nfet_01v8", "w 10 l 10"),               # xmdcap
+        "r_mirror": ("res_high_po_2p85", "l 35.125"),        # xrmd, xrmo: two halves each, interleaved
+        "r_fold": ("res_high_po_2p85", "l 22.0875"),         # xrfm, xrfo: two halves each, interleaved
+        "r_bias": ("res_high_po_2p85", "l 25.898 nx 11 snake 1"),     # xrbp in eleven legs, Magic counts 20.6 um less at the bends
+        "r_stage2": ("res_high_po_5p73", "l 2.507"),         # xr5
+        "fold": ("pfet_01v8", "w 10 l 2 nf 2"),              # xmfm, xmfo: interdigitated
+        "cascode": ("pfet_01v8", "w 10 l 0.5 nf 3"),         # xmcm, xmco: two units each
+        "p_bias": ("pfet_01v8", "w 5 l 2"),                  # xmbp
+        "diode": ("pfet_01v8", "w 5 l 0.15"),                # xmd in twelve units
+        "source": ("pfet_01v8", "w 20 l 2 nf 9"),            # xms
+        "p_delay": ("pfet_01v8", "w 1 l 4"),                 # xmdc
+        "p_short": ("pfet_01v8", "w 2 l 0.15"),              # xmrp, xmdi2p
+        "p_slow": ("pfet_01v8", "w 2 l 0.5"),                # xmdi1p
+        "p_hold": ("pfet_01v8", "w 4 l 0.15"),               # xmh1, xmh2
+    }
+    capacitors = {"c_miller": ("cap_mim_m3_1", "w 39 l 39"), "c_x": ("cap_mim_m3_1", "w 22 l 22")}
+
+    # Tie units whose centre stripe would meet the body stub through their dummies
+    def inner(drain, gate, source, fingers=2):
+        return dict(mos(drain, gate, source, None, fingers), body=[])
+
+    n = p = mos
+    ground = n("VSS", "VSS", "VSS", "VSS", 2)
+    supply = p("VIN", "VIN", "VIN", "VIN", 2)
+    a, b = inner("fm", "INP", "tail"), inner("fo", "INN", "tail")
+    d, o = inner("dm", "dm", "sm"), inner("x", "dm", "so")
+    m, f = inner("fm", "pbl", "fm_t"), inner("fo", "pbl", "fo_t")
+    spare = resistor("VSS", "VSS")
+    rows = [
+        [("pair", ground), ("pair", a), ("pair", b), ("pair", b), ("pair", a), ("pair", ground),
+         ("n_bias", n("tail", "NB", "VSS", "VSS")), ("n_bias", n("pbl", "NB", "VSS", "VSS"))],
+        [("mirror", ground), ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d),
+         ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d), ("mirror", ground)]
+        + [("stage2", n("GATE", "x", "s2", "VSS", 15))] * 4,
+        [("n_short", n("delay", "rdyb", "VSS", "VSS")), ("n_short", n("rdyb", "RDY", "VSS", "VSS")),
+         ("n_short", n("ready", "held", "VSS", "VSS")), ("n_slow", n("held", "delay", "VSS", "VSS")),
+         ("n_hold", n("x", "held", "VSS", "VSS")), ("n_hold", n("x", "ENB", "VSS", "VSS")),
+         ("n_pull", n("CC", "held", "VSS", "VSS")), ("n_delay", n("VSS", "delay", "VSS", "VSS"))],
+        [("r_mirror", spare), ("r_mirror", resistor("mirror_d", "sm")), ("r_mirror", resistor("mirror_o", "so")),
+         ("r_mirror", resistor("mirror_o", "VSS_mirror")), ("r_mirror", resistor("mirror_d", "VSS_mirror")),
+         ("r_mirror", spare),
+         ("r_fold", spare), ("r_fold", resistor("fold_m", "fm_t")), ("r_fold", resistor("fold_o", "fo_t")),
+         ("r_fold", resistor("fold_o", "VIN_star")), ("r_fold", resistor("fold_m", "VIN_star")), ("r_fold", spare),
+         ("r_bias", resistor("VIN_star", "pbs")), ("r_stage2", resistor("s2", "VSS_stage2"))],
+        [("fold", supply), ("fold", m), ("fold", f), ("fold", f), ("fold", m), ("fold", supply),
+         ("cascode", p("dm", "PC", "fm", "VIN", 3)), ("cascode", p("dm", "PC", "fm", "VIN", 3)),
+         ("cascode", p("x", "PC", "fo", "VIN", 3)), ("cascode", p("x", "PC", "fo", "VIN", 3)),
+         ("p_bias", p("pbl", "pbl", "pbs", "VIN"))],
+        [("diode", p("GATE", "GATE", "VIN", "VIN"))] * 12
+        + [("source", p("GATE", "PB", "VIN", "VIN", 9)),
+           ("p_delay", p("delay", "PB", "VIN", "VIN")), ("p_short", p("rdyb", "RDY", "VIN", "VIN")),
+           ("p_short", p("ready", "held", "VIN", "VIN")), ("p_slow", p("held", "delay", "VIN", "VIN")),
+           ("p_hold", p("GATE", "ready", "VIN", "VIN")), ("p_hold", p("GATE", "EN", "VIN", "VIN"))],
+    ]
+    ports = "VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB".split()
+
+    # Place and wire the rows
+    cells = generate("mahlo_ea", units)
+    top = gdstk.Cell("mahlo_ea")
+    spine, bands = place(top, cells, rows, ports)
+    right = max(x for x, _, _ in spine.values())
+
+    # Bridge the poly-resistor implant between abutted resistor units, which their shared ring leaves 0.73 um apart
+    implant = []
+    for reference in top.references:
+        for polygon in reference.cell.get_polygons(layer=86, datatype=20):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            implant.append(tuple(round(value, 3) for value in (reference.origin[0] + x0, reference.origin[1] + y0,
+                                                                reference.origin[0] + x1, reference.origin[1] + y1)))
+    implant.sort()
+    for before, after in zip(implant, implant[1:]):
+        if before[1] == after[1] and 0 < after[0] - before[2] < 0.84:
+            top.add(gdstk.rectangle((before[2], before[1]), (after[0], min(before[3], after[3])), layer=86, datatype=20))
+
+    # Join the quiet branches to their port at its label only
+    # VIN_star feeds the folding-source resistors, VSS_mirror the mirror resistors, VSS_stage2 is xr5's return.
+    for branch_net, port, drop in (("VIN_star", "VIN", 0.0), ("VSS_stage2", "VSS", 0.0), ("VSS_mirror", "VSS", -1.0)):
+        x, low, _ = spine[port]
+        y = low + drop
+        branch(top, spine, port, y)
+        wire(top, "met2", x, y, branch(top, spine, branch_net, y), y)
+        via(top, "via2", spine[branch_net][0], y)
+        if drop:
+            via(top, "via2", x, y)
+
+    # Add Cc and C_X beside the spines, each top plate (c0) reached from the left through met4
+    # Cc's bottom plate is CC (VOUT at the top level), and nothing at VIN lies under it.
+    plates = generate("mahlo_ea_cap", capacitors)
+    y = bands[0][0]
+    for name, net_top, net_bottom in (("c_miller", "fm", "CC"), ("c_x", "x", "VSS")):
+        cell = plates[name]
+        (left, bottom), (edge, upper) = cell.bounding_box()
+        origin = (right + 6.0 - left, y - bottom)
+        top.add(gdstk.Reference(cell, origin))
+        plate = max(boxes(cell, "met4"), key=lambda box: box[1][0] - box[0][0])
+        low, high = origin[1] + plate[0][1], origin[1] + plate[1][1]
+        level = [(band[0], band[1]) for band in bands if band[0] < high - 1 and band[1] > low + 1]
+
+        # Reach the top plate through met4
+        y_top = max(min(b1, high) - 1.0 for b0, b1 in level)
+        x_via = right + 3.0
+        wire(top, "met2", branch(top, spine, net_top, y_top), y_top, x_via, y_top)
+        via(top, "via2", spine[net_top][0], y_top)
+        via(top, "via2", x_via, y_top)
+        via(top, "via3", x_via, y_top)
+        rectangle(top, "met3", x_via - 0.3, y_top - 0.3, x_via + 0.3, y_top + 0.3)
+        wire(top, "met4", x_via, y_top, origin[0] + plate[0][0] + 1.0, y_top)
+
+        # Reach the bottom plate through a met3 tab
+        y_bottom = min(max(b0, low) + 1.0 for b0, b1 in level)
+        wire(top, "met2", branch(top, spine, net_bottom, y_bottom), y_bottom, x_via + 1.0, y_bottom)
+        via(top, "via2", spine[net_bottom][0], y_bottom)
+        via(top, "via2", x_via + 1.0, y_bottom)
+        wire(top, "met3", x_via + 1.0, y_bottom, origin[0] + left + 0.5, y_bottom)
+        y = origin[1] + upper + 3.0
+
+    # Label NC, which the amplifier does not use, on a met3 stub of its own
+    wire(top, "met3", right + 3.0, bands[-1][1], right + 3.0, bands[-1][1] - 2.0)
+    label(top, "met3", "NC", right + 3.0, bands[-1][1] - 1.0)
+    library.add(top, *top.dependencies(True))
+    return top
 
 
 # Write each block's GDS
