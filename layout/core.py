@@ -328,7 +328,7 @@ def draw_ea(library):
         "r_fold": ("res_high_po_2p85", "l 22.0875"),         # xrfm, xrfo: two halves each, interleaved
         "r_bias": ("res_high_po_2p85", "l 25.898 nx 11 snake 1"),     # xrbp in eleven legs, Magic counts 20.6 um less at the bends
         "r_stage2": ("res_high_po_5p73", "l 2.507"),         # xr5
-        "fold": ("pfet_01v8", "w 10 l 2 nf 2"),              # xmfm, xmfo: interdigitated
+        "fold": ("pfet_01v8", "w 7.5 l 2 nf 2"),             # xmfm, xmfo: two units each, interdigitated
         "cascode": ("pfet_01v8", "w 10 l 0.5 nf 3"),         # xmcm, xmco: two units each
         "p_bias": ("pfet_01v8", "w 5 l 2"),                  # xmbp
         "diode": ("pfet_01v8", "w 5 l 0.15"),                # xmd in twelve units
