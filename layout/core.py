@@ -1,5 +1,6 @@
 # MAHLO core layout
 
+import math
 import os
 import subprocess
 import sys
@@ -134,9 +135,10 @@ def bridge(top, before, first, after, second):
 
 
 # Place rows of devices and wire them through channels
-# Rows run from the bottom up. Terminals that face up (drains, sources, bodies, a resistor's top end) drop to
-# the channel above their row, those that face down (gates, a resistor's lower end) to the channel below.
-# Each net has one met2 track in each channel it touches, and its tracks meet on one met3 spine right of the rows.
+# Rows run from the bottom up, and each band gives a row's bottom, top and right edge. Terminals that face up
+# (drains, sources, bodies, a resistor's top end) drop to the channel above their row, those that face down
+# (gates, a resistor's lower end) to the channel below. Each net has one met2 track in each channel it touches,
+# and its tracks meet on one met3 spine; the spines run over the right part of the rows.
 def place(top, cells, rows, ports):
     channels = [{"low": [], "high": []} for _ in range(len(rows) + 1)]
     stubs = []
@@ -163,7 +165,7 @@ def place(top, cells, rows, ports):
         y += 2 * MARGIN + max(len(tracks) - 1, 0) * TRACK
         if index < len(rows):
             base.append(y)
-            bands.append((y, y + heights[index]))
+            bands.append([y, y + heights[index], 0.0])
             y += heights[index]
 
     # Place each row's units side by side
@@ -191,6 +193,7 @@ def place(top, cells, rows, ports):
             for (px, py, contact), net in zip(found["down"], nets["down"]):
                 stubs.append((origin[0] + px, origin[1] + py, contact, net, channels[index]["y"][("high", net)]))
         right = max(right, x)
+        bands[index][2] = x
 
     # Drop each terminal to its track
     reach = {}
@@ -203,9 +206,11 @@ def place(top, cells, rows, ports):
 
     # Run tracks to the spines
     nets = list(dict.fromkeys(net for net, _ in reach))
-    spine = {net: right + 3.0 + slot * SPINE for slot, net in enumerate(nets)}
+    # Keep the spines over the right of the rows, clear of the matched devices on the left
+    start = max(right - len(nets) * SPINE, 0.0)
+    spine = {net: start + slot * SPINE for slot, net in enumerate(nets)}
     for (net, y), xs in reach.items():
-        wire(top, "met2", min(xs), y, spine[net], y)
+        wire(top, "met2", min(xs + [spine[net]]), y, max(xs + [spine[net]]), y)
         via(top, "via2", spine[net], y)
     for net in nets:
         ys = [y for other, y in reach if other == net]
@@ -247,10 +252,10 @@ def draw_bias(library):
         "p_switch": ("pfet_01v8", "w 1 l 0.5"),
         "p_pullup": ("pfet_01v8_lvt", "w 0.42 l 20"),
         "p_filter": ("pfet_01v8", "w 25 l 20 nf 5"),         # xpc_c, in its own well at VSS
-        "r_core": ("res_high_po_1p41", "l 79.79"),
-        "r_cascode": ("res_high_po_0p35", "l 77.63 nx 3 snake 1"),   # 229 um in three legs
-        "r_bleed": ("res_high_po_0p35", "l 100"),
-        "r_filter": ("res_high_po_0p35", "l 96.78 nx 31 snake 1"),   # 3000 um in 31 legs
+        "r_core": ("res_high_po_1p41", "l 26.82 nx 3 snake 1"),      # 79.79 um in three legs
+        "r_cascode": ("res_high_po_0p35", "l 33.2 nx 7 snake 1"),  # 229 um in seven legs
+        "r_bleed": ("res_high_po_0p35", "l 34.63 nx 3 snake 1"),    # 100 um in three legs
+        "r_filter": ("res_high_po_0p35", "l 29.62 nx 101 snake 1"),  # 3000 um in 101 legs
     }
     n = p = mos
     rows = [
@@ -260,16 +265,16 @@ def draw_bias(library):
          ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("pmirror", "NB", "rtop", "VSS")),
          ("n_core", n("NB", "NB", "VSS", "VSS")),
          ("n_core", n("pmirror", "NB", "rtop", "VSS")), ("n_core", n("pmirror", "NB", "rtop", "VSS")),
-         ("n_core", n("pbstack", "NB", "VSS", "VSS")), ("n_core", n("VSS", "VSS", "VSS", "VSS"))],
+         ("n_core", n("pbstack", "NB", "VSS", "VSS")), ("n_core", n("VSS", "VSS", "VSS", "VSS")),
+         ("n_cascode", n("NC", "NC", "ncstack1", "VSS")), ("n_cascode", n("ncstack1", "NC", "ncstack2", "VSS")),
+         ("n_cascode", n("ncstack2", "NC", "ncstack3", "VSS")), ("n_cascode", n("ncstack3", "NC", "ncres", "VSS"))],
         [("n_ref", n("VSS", "VSS", "VSS", "VSS")), ("n_ref", n("IBIAS", "IBIAS", "VSS", "VSS")),
          ("n_ref", n("sense", "IBIAS", "detstack1", "VSS")), ("n_ref", n("detstack1", "IBIAS", "detstack2", "VSS")),
          ("n_ref", n("detstack2", "IBIAS", "detstack3", "VSS")), ("n_ref", n("detstack3", "IBIAS", "VSS", "VSS")),
          ("n_ref", n("hysstack1", "IBIAS", "hysstack2", "VSS")), ("n_ref", n("hysstack2", "IBIAS", "VSS", "VSS")),
          ("n_ref", n("busystack", "IBIAS", "VSS", "VSS")), ("n_ref", n("busystack", "IBIAS", "VSS", "VSS")),
          ("n_ref", n("kick", "IBIAS", "VSS", "VSS")), ("n_ref", n("VSS", "VSS", "VSS", "VSS")),
-         ("n_cascode", n("NC", "NC", "ncstack1", "VSS")), ("n_cascode", n("ncstack1", "NC", "ncstack2", "VSS")),
-         ("n_cascode", n("ncstack2", "NC", "ncstack3", "VSS")), ("n_cascode", n("ncstack3", "NC", "ncres", "VSS"))],
-        [("n_switch", n("sense", "ENB", "VSS", "VSS")), ("n_switch", n("sense", "busy", "hysstack1", "VSS")),
+         ("n_switch", n("sense", "ENB", "VSS", "VSS")), ("n_switch", n("sense", "busy", "hysstack1", "VSS")),
          ("n_switch", n("busy", "sense", "busystack", "VSS")), ("n_switch", n("pmirror", "busy", "kick", "VSS")),
          ("n_switch", n("NB", "ENB", "VSS", "VSS")), ("n_switch", n("NC", "ENB", "VSS", "VSS")),
          ("n_switch", n("IBIAS", "ENB", "VSS", "VSS")),
@@ -295,18 +300,19 @@ def draw_bias(library):
     top = gdstk.Cell("mahlo_bias")
     spine, bands = place(top, cells, rows, ports)
 
-    # Add xbusy_c beside the spines, its top plate (c0) on VIN, its bottom plate (c1) on busy
+    # Add xbusy_c right of the core row, its top plate (c0) on VIN, its bottom plate (c1) on busy
+    # Turn it half round, so that its bottom plate's met4 strip faces away from the spines.
     capacitor = generate("mahlo_bias_cap", {"c_busy": ("cap_mim_m3_1", "w 4 l 4")})["c_busy"]
     (left, bottom), (right, upper) = capacitor.bounding_box()
-    y = (bands[0][0] + bands[0][1]) / 2
-    x = max(x for x, _, _ in spine.values()) + 3.0 - left
-    top.add(gdstk.Reference(capacitor, (x, y)))
+    y = (bands[1][0] + bands[1][1]) / 2 + 0.75
+    x = bands[1][2] + 3.0 + right
+    top.add(gdstk.Reference(capacitor, (x, y), rotation=math.pi))
     plate = boxes(capacitor, "met4")[0]
     via(top, "via3", branch(top, spine, "VIN", y), y)
-    wire(top, "met4", spine["VIN"][0], y, x + plate[0][0] + 0.5, y)
+    wire(top, "met4", spine["VIN"][0], y, x - plate[1][0] + 0.5, y)
     via(top, "via2", branch(top, spine, "busy", y - 1.5), y - 1.5)
-    wire(top, "met2", spine["busy"][0], y - 1.5, x + right - 0.6, y - 1.5)
-    via(top, "via2", x + right - 0.6, y - 1.5)
+    wire(top, "met2", spine["busy"][0], y - 1.5, x - right + 0.6, y - 1.5)
+    via(top, "via2", x - right + 0.6, y - 1.5)
     library.add(top, *top.dependencies(True))
     return top
 
