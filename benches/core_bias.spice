@@ -48,9 +48,13 @@ tran 50n 200u
 meas tran bias_at find v(xdut.rtop) at=30u
 meas tran bias_run avg v(xdut.rtop) from=180u to=200u
 meas tran rdy_s when v(rdy)=0.5*v(vin) rise=1
+meas tran nb_v avg v(nb) from=180u to=200u
+meas tran pb_v avg v(pb) from=180u to=200u
+meas tran nc_v avg v(nc) from=180u to=200u
+meas tran pc_v avg v(pc) from=180u to=200u
 let iref_ratio = bias_at / bias_run
 let rdy_us = rdy_s * 1e6
 let bias_mv = bias_run * 1e3
-print iref_ratio rdy_us bias_mv
+print iref_ratio rdy_us bias_mv nb_v pb_v nc_v pc_v
 .endc
 .end
