@@ -62,3 +62,18 @@ With IBIAS absent and EN high at ff_hot, GATE was held at VIN but the 720 um pas
 
 ## Offset from the degeneration resistors
 The first degeneration resistors were 0.69 um wide, so their mismatch set the current error of the folding sources and the mirror. With gm1 near 55 uS that error reached 2.4% at VOUT in 30 samples at ff_hot. The resistors were widened to 2 um at the same value, and the worst sample fell to 1.64%.
+
+## Amplifier layout: body ties on units with an even finger count
+In the first extraction of the input pair (`signoff extract signoff/core.toml mahlo_ea`), fm was shorted to VSS. A unit with an even finger count has a stripe at its centre, where the row placer also drops the guard ring's body stub. The input pair, mirror and folding-source units (two fingers each) therefore carry no body stub of their own, and their shared rings are tied through the dummy units at each end of the row.
+
+## Amplifier layout: dummies in the input pair's diffusion
+Dummy fingers at the ends of the input pair's diffusion, with drain and source on fm and gate on VSS, were kept by LVS as extra devices, since their terminals are not all shorted. Every dummy is now a unit of its own with drain, gate, source and body on the rail, which LVS drops.
+
+## Amplifier layout: length of the folded xrbp
+Eleven legs of 24.03 um in the generator's serpentine gave an extracted length of 243.7 um against the 264.3 um that the eleven legs add up to, because Magic counts the ten bends short. Each leg is now 25.898 um, so that the extracted length equals the schematic's.
+
+## Amplifier layout: Cc's plates shorted
+The first wire to Cc's top plate landed on the generator's bottom-plate contact strip, the tallest met4 shape in the cell, and LVS found no capacitor at all. The wire now lands on the widest met4 shape, which is the top plate.
+
+## Amplifier layout: resistor implant spacing
+Abutted resistor units of the same kind, which share one guard-ring side, leave their poly-resistor implants 0.73 um apart against the 0.84 um of rule rpm.2. The implant is bridged across the shared ring side.
