@@ -77,3 +77,15 @@ The first wire to Cc's top plate landed on the generator's bottom-plate contact 
 
 ## Amplifier layout: resistor implant spacing
 Abutted resistor units of the same kind, which share one guard-ring side, leave their poly-resistor implants 0.73 um apart against the 0.84 um of rule rpm.2. The implant is bridged across the shared ring side.
+
+## Bias layout: well and implant spacing between unlike neighbours
+Unlike device cells placed side by side with their guard rings 0.6 um apart left their n-wells 0.24 um apart (nwell.2a, 1.27 um) and their ring implants 0.35 um apart (nsdm.1 and psdm.1, 0.38 um), in both DRC decks on mahlo_bias. The cause is that each generated cell carries its own well and implant, which stop short of the ring gap. The gap between unlike rings is now 0.5 um, which also keeps the poly-resistor implants 0.88 um apart (rpm.2, 0.84 um), and the script fills n-well and ring implant across it.
+
+## Bias layout: body ties between short devices' stripes
+A body tie at the middle of a ring's top side fell between the source and drain stripes of the 0.5 um devices, and its via pads came within 0.12 um of the stripes' pads (met1.2 and met2.2). Each device's body is now tied at the top of its ring's left side, clear of its stripes, and the met2 tracks are as wide as the via1 pads, so that two pads on one track leave no notch.
+
+## Bias layout: MIM capacitor plates shorted
+With the spines moved over the rows, the met4 wire from VIN to xbusy_c's top plate crossed the generator's met4 strip on the bottom plate, and LVS found the cap's plates on one net. The cap is now placed turned half round, so that the strip faces away from the spines.
+
+## Bias layout: snake resistor lengths
+Magic extracts a snake resistor from the kit's generator a few micrometres shorter or longer than the number of legs times the leg length (225.59 um for seven legs of 32.71 um, 3008.5 um for 101 legs of 29.7 um), and the generator rounds the leg length, so LVS found xnc_r and xbl_r 1.5% and 3.9% short. The leg lengths were set from `signoff extract signoff/core.toml mahlo_bias`, which now reads 229.02, 99.99, 3000.46 and 79.8 um against 229, 100, 3000 and 79.79 um.
