@@ -12,8 +12,9 @@ WORK = os.path.join(ROOT, "build", "layout")
 OUT = os.path.join(ROOT, "build", "gds")
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
-LAYER = {"nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20), "diff": (65, 20), "tap": (65, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-         "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
+LAYER = {"nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20), "diff": (65, 20), "tap": (65, 44),
+         "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+         "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
 # cut: lower layer, upper layer, size, lower enclosure, upper enclosure
 VIA = {"mcon": ("li", "met1", 0.17, 0.0, 0.06), "via1": ("met1", "met2", 0.15, 0.085, 0.085),
        "via2": ("met2", "met3", 0.2, 0.085, 0.065), "via3": ("met3", "met4", 0.2, 0.09, 0.065)}
@@ -61,9 +62,9 @@ def boxes(cell, layer):
 
 
 def pins(cell):
-    ring = cell.bounding_box() if not boxes(cell, "tap") else (
-        (min(b[0][0] for b in boxes(cell, "tap")), min(b[0][1] for b in boxes(cell, "tap"))),
-        (max(b[1][0] for b in boxes(cell, "tap")), max(b[1][1] for b in boxes(cell, "tap"))))
+    taps = boxes(cell, "tap")
+    ring = ((min(b[0][0] for b in taps), min(b[0][1] for b in taps)),
+            (max(b[1][0] for b in taps), max(b[1][1] for b in taps))) if taps else cell.bounding_box()
     diffusion = boxes(cell, "diff")
     if diffusion:
         bottom = min(b[0][1] for b in diffusion)
