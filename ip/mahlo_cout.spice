@@ -65,9 +65,9 @@ xcap55 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xswitch VOUT EN sink VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Bleed sink
-* 130 copies of the W 2 L 4 reference diode in the bias block, 130 uA from 1 uA.
+* 123 copies of the W 2 L 4 reference diode in the bias block, 123 uA from 1 uA, so that Iq stays under 290 uA at tt.
 * Separate W 2 instances are kept because the kit shifts Vth by total width, and
-* one 130-finger device carries 2 to 3% more than 130 copies at ss and 2% less at ff.
+* one device of that many fingers carries 2 to 3% more than 130 copies at ss and 2% less at ff.
 xsink1 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink3 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -191,11 +191,4 @@ xsink120 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 p
 xsink121 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink122 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink123 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink124 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink125 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink126 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink127 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink128 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink129 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink130 sink NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends mahlo_cout

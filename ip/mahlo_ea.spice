@@ -12,33 +12,34 @@ xm2 fo INN tail VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16
 * folding-source bias, one NB unit into a degenerated diode
 xmbn pbl NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit
 xmbp pbl pbl pbs VIN sky130_fd_pr__pfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sixth of a folding source
-xrbp VIN pbs VSS sky130_fd_pr__res_high_po w=2 l=185.5 $ 30 kOhm, six times the source resistor
+xrbp VIN pbs VSS sky130_fd_pr__res_high_po w=2.85 l=264.88 $ 30 kOhm, six times the source resistor, at the kit's 2.85 um width
 
 * folding sources, 30 uA each, degenerated to cut their flicker
-xmfm fm pbl fm_t VIN sky130_fd_pr__pfet_01v8 W=30 L=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ gm R about 2, 60 um2
-xmfo fo pbl fo_t VIN sky130_fd_pr__pfet_01v8 W=30 L=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matched to xmfm
-xrfm VIN fm_t VSS sky130_fd_pr__res_high_po w=2 l=31 $ 5 kOhm, 0.14 V drop keeps 0.35 V at 1.62 V, w 2 for matching
-xrfo VIN fo_t VSS sky130_fd_pr__res_high_po w=2 l=31 $ matched to xrfm
+xmfm fm pbl fm_t VIN sky130_fd_pr__pfet_01v8 W=30 L=2 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ gm R about 2, 60 um2, even fingers for a common centroid
+xmfo fo pbl fo_t VIN sky130_fd_pr__pfet_01v8 W=30 L=2 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to xmfm
+xrfm VIN fm_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ 5.2 kOhm, 0.14 V drop keeps 0.35 V at 1.62 V, w 2.85 for matching
+xrfo VIN fo_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ matched to xrfm
 
 * cascodes, gate PC near VSS, 27 uA each for the Cc pole gm/Cc
-xmcm dm PC fm VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gm about 0.5 mS
+xmcm dm PC fm VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gm about 0.4 mS
 xmco x PC fo VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matched to xmcm
 
 * degenerated mirror
-xmmd dm dm sm VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 32 um2, W/L 32 keeps the diode low at ff 105 C
-xmmo x dm so VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ matched to xmmd
-xrmd sm VSS VSS sky130_fd_pr__res_high_po w=2 l=49.3 $ 8 kOhm, w 2 for matching, gm R about 4 for flicker, 0.22 V drop sets the X floor
-xrmo so VSS VSS sky130_fd_pr__res_high_po w=2 l=49.3 $ matched to xrmd
+xmmd dm dm sm VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 24.5 um2 sets the mirror pole near 50 MHz against its flicker, W/L 32 keeps the diode low at ff 105 C
+xmmo x dm so VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ matched to xmmd
+xrmd sm VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70.77 $ 8.2 kOhm, w 2.85 for matching, gm R about 4 for flicker, 0.22 V drop sets the X floor
+xrmo so VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70.77 $ matched to xrmd
 
 * Miller capacitor onto the mirror-side folding node, and the capacitance at X
-xcc CC fm sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, f_u near 2.2 MHz
-xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF beside the second-stage gate, sets the Miller loop crossover
+* The top plate c0 is on fm, so the bottom plate and its parasitic sit on CC, which the top level ties to VOUT.
+xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u near 3.4 MHz, cascode pole gm_cas / (Cc + C_fm) near 37 MHz
+xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF beside the second-stage gate, sets the Miller loop crossover
 
-* second stage into the diode that the pass device mirrors, N = 12
-xm5 GATE x s2 VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638 $ L 0.5 keeps it below the standing current with X at its floor at ff 105 C
-xr5 s2 VSS VSS sky130_fd_pr__res_high_po w=8 l=3.5 $ 0.15 kOhm, flattens gm over load
-xmd GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ pass width over 12
-xms GATE PB VIN VIN sky130_fd_pr__pfet_01v8 W=180 L=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9 $ 45 uA standing current in stage 2, not in the diode
+* second stage into the diode that the pass device mirrors, N = 14
+xm5 GATE x s2 VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 $ L 0.5 keeps it below the standing current with X at its floor at ff 105 C, W 600 limits its Cgd at X
+xr5 s2 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.15 $ 0.19 kOhm, flattens gm over load, at the kit's 5.73 um width
+xmd GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=85 L=0.2 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22 $ pass width over 14, L 0.2 holds the ratio within 10 to 17 at every corner and load
+xms GATE PB VIN VIN sky130_fd_pr__pfet_01v8 W=240 L=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ 60 uA standing current in stage 2, not in the diode, lifts gm5 at light load
 
 * delay RDY by about 5 us so that the folding nodes settle before the hold is released
 xmdc delay PB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.15 uA, 1/40 of a PB unit
