@@ -89,3 +89,22 @@ With the spines moved over the rows, the met4 wire from VIN to xbusy_c's top pla
 
 ## Bias layout: snake resistor lengths
 Magic extracts a snake resistor from the kit's generator a few micrometres shorter or longer than the number of legs times the leg length (225.59 um for seven legs of 32.71 um, 3008.5 um for 101 legs of 29.7 um), and the generator rounds the leg length, so LVS found xnc_r and xbl_r 1.5% and 3.9% short. The leg lengths were set from `signoff extract signoff/core.toml mahlo_bias`, which now reads 229.02, 99.99, 3000.46 and 79.8 um against 229, 100, 3000 and 79.79 um.
+
+## Miller loop margin and mirror ratio
+With the Miller loop probed at CC and the main loop open at AC, the first cut read 36.6 degrees at tt, at the Miller loop's crossing of 28.5 MHz at 10 mA. Its crossover, Cc gm5 (gm_p / gm_d) / (C_X Cout), lay on the cascode pole gm_cas / (Cc + C_fm) near 24 MHz at 10 mA, and the pass device at L 0.15 um mirrored its diode at 6.3 to 32 to 1, which lowered the GATE pole at ff_hot. The pass device and the diode were moved to L 0.2 um, Cc was cut to 2 pF and the designed capacitance at X raised to 1.5 pF. These attempts were run with `signoff sim signoff/mahlo.toml loop` on copies of the schematic (least signed margin over both probes and every load):
+
+| attempt | tt | ff_hot | other rows |
+|---|---|---|---|
+| first cut, Cc 3 pF, C_X 1 pF, N 12 at L 0.15 um | 36.6 | | |
+| pass W 1200 um and diode W 100 um at L 0.2 um, Cc 2 pF, C_X 1.5 pF | 52.4 | 45.0 | |
+| the same with N 16 | 42.2 | 43.3 | |
+| N 12, standing current 60 uA | 52.2 | 48.7 | Iq 298.7 uA at tt |
+| the same, mirror W 24 um L 0.75 um | 57.1 | 49.1 | noise 77.2 uVrms at ss_hot |
+| the same, cascodes W 120 um | 55.8 | 48.7 | |
+| N 14, second stage W 900 um, C_X 0.87 pF, bleed 123 uA | 46.2 | 46.0 | xmco 128 mV above Vdsat at ss_hot |
+| N 14, second stage W 600 um, C_X 1.5 pF, mirror W 24 um L 0.75 um | 51.7 | 49.4 | noise 77.2 uVrms at ss_hot |
+| the same, mirror W 32 um L 1 um | 46.4 | 47.1 | noise 66.3 uVrms at ss_hot |
+| the same, mirror W 28 um L 0.875 um, resistors at 2.85 um | 49.4 | 49.1 | noise 71.1 uVrms, PSRR 45.0 dB at ss_hot, Iq 289.4 uA |
+| the same, cascodes L 0.35 um | 50.2 | | xmco 70 mV above Vdsat at ss_hot |
+
+The second line from the bottom is the circuit as it stands. It reads 50.4 degrees at ss_cold and ss_hot. A larger N lifts the crossover at every load, since gm_p / gm_d follows it, and a wider second stage adds its gate and Cgd at X, which widens the spread of the crossover over load. The smaller mirror gains about 5 degrees at 10 mA, but its flicker then sets the output noise. The 55 degrees aimed at for tt were not reached.
