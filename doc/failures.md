@@ -105,6 +105,6 @@ With the Miller loop probed at CC and the main loop open at AC, the first cut re
 | N 14, second stage W 600 um, C_X 1.5 pF, mirror W 24 um L 0.75 um | 51.7 | 49.4 | noise 77.2 uVrms at ss_hot |
 | the same, mirror W 32 um L 1 um | 46.4 | 47.1 | noise 66.3 uVrms at ss_hot |
 | the same, mirror W 28 um L 0.875 um, resistors at 2.85 um | 49.4 | 49.1 | noise 71.1 uVrms, PSRR 45.0 dB at ss_hot, Iq 289.4 uA |
-| the same, cascodes L 0.35 um | 50.2 | | xmco 70 mV above Vdsat at ss_hot |
+| mirror W 32 um L 1 um, cascodes L 0.35 um | 47.2 | | xmco 70 mV above Vdsat at ss_hot with the W 28 um mirror |
 
 The second line from the bottom is the circuit as it stands. It reads 50.4 degrees at ss_cold and ss_hot. A larger N lifts the crossover at every load, since gm_p / gm_d follows it, and a wider second stage adds its gate and Cgd at X, which widens the spread of the crossover over load. The smaller mirror gains about 5 degrees at 10 mA, but its flicker then sets the output noise. The 55 degrees aimed at for tt were not reached.
