@@ -324,28 +324,28 @@ def draw_ea(library):
     units = {
         "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
         "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmt, xmbn
-        "mirror": ("nfet_01v8", "w 4 l 1 nf 2"),             # xmmd, xmmo: four units each, interdigitated
+        "mirror": ("nfet_01v8", "w 3.5 l 0.875 nf 2"),       # xmmd, xmmo: four units each, interdigitated
         "stage2": ("nfet_01v8", "w 10 l 0.5 nf 15"),         # xm5 in four units
         "n_short": ("nfet_01v8", "w 1 l 0.15"),              # xmdr, xmri, xmdi2n
         "n_slow": ("nfet_01v8", "w 1 l 0.5"),                # xmdi1n
         "n_hold": ("nfet_01v8", "w 2 l 0.15"),               # xmx1, xmx2
         "n_pull": ("nfet_01v8", "w 2 l 0.5"),                # xmpd
         "n_delay": ("nfet_01v8", "w 10 l 10"),               # xmdcap
-        "r_mirror": ("res_high_po_2p85", "l 35.125"),        # xrmd, xrmo: two halves each, interleaved
-        "r_fold": ("res_high_po_2p85", "l 22.0875"),         # xrfm, xrfo: two halves each, interleaved
-        "r_bias": ("res_high_po_2p85", "l 25.898 nx 11 snake 1"),     # xrbp in eleven legs, Magic counts 20.6 um less at the bends
-        "r_stage2": ("res_high_po_5p73", "l 2.507"),         # xr5
+        "r_mirror": ("res_high_po_2p85", "l 35.39"),         # xrmd, xrmo: two halves each, interleaved
+        "r_fold": ("res_high_po_2p85", "l 22.35"),           # xrfm, xrfo: two halves each, interleaved
+        "r_bias": ("res_high_po_2p85", "l 26.13 nx 11 snake 1"),      # xrbp in eleven legs, Magic counts 22.5 um less at the bends
+        "r_stage2": ("res_high_po_5p73", "l 2.15"),          # xr5
         "fold": ("pfet_01v8", "w 7.5 l 2 nf 2"),             # xmfm, xmfo: two units each, interdigitated
         "cascode": ("pfet_01v8", "w 10 l 0.5 nf 3"),         # xmcm, xmco: two units each
         "p_bias": ("pfet_01v8", "w 5 l 2"),                  # xmbp
-        "diode": ("pfet_01v8", "w 5 l 0.15"),                # xmd in twelve units
-        "source": ("pfet_01v8", "w 20 l 2 nf 9"),            # xms
+        "diode": ("pfet_01v8", "w 5 l 0.2"),                 # xmd in seventeen units
+        "source": ("pfet_01v8", "w 20 l 2 nf 12"),           # xms
         "p_delay": ("pfet_01v8", "w 1 l 4"),                 # xmdc
         "p_short": ("pfet_01v8", "w 2 l 0.15"),              # xmrp, xmdi2p
         "p_slow": ("pfet_01v8", "w 2 l 0.5"),                # xmdi1p
         "p_hold": ("pfet_01v8", "w 4 l 0.15"),               # xmh1, xmh2
     }
-    capacitors = {"c_miller": ("cap_mim_m3_1", "w 39 l 39"), "c_x": ("cap_mim_m3_1", "w 22 l 22")}
+    capacitors = {"c_miller": ("cap_mim_m3_1", "w 31.7 l 31.7"), "c_x": ("cap_mim_m3_1", "w 27 l 27")}
 
     # Tie units whose centre stripe would meet the body stub through their dummies
     def inner(drain, gate, source, fingers=2):
@@ -378,8 +378,8 @@ def draw_ea(library):
          ("cascode", p("dm", "PC", "fm", "VIN", 3)), ("cascode", p("dm", "PC", "fm", "VIN", 3)),
          ("cascode", p("x", "PC", "fo", "VIN", 3)), ("cascode", p("x", "PC", "fo", "VIN", 3)),
          ("p_bias", p("pbl", "pbl", "pbs", "VIN"))],
-        [("diode", p("GATE", "GATE", "VIN", "VIN"))] * 12
-        + [("source", p("GATE", "PB", "VIN", "VIN", 9)),
+        [("diode", p("GATE", "GATE", "VIN", "VIN"))] * 17
+        + [("source", p("GATE", "PB", "VIN", "VIN", 12)),
            ("p_delay", p("delay", "PB", "VIN", "VIN")), ("p_short", p("rdyb", "RDY", "VIN", "VIN")),
            ("p_short", p("ready", "held", "VIN", "VIN")), ("p_slow", p("held", "delay", "VIN", "VIN")),
            ("p_hold", p("GATE", "ready", "VIN", "VIN")), ("p_hold", p("GATE", "EN", "VIN", "VIN"))],
