@@ -20,7 +20,7 @@ xload_nb1 0 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 xload_nb2 0 nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier gates on PB: second-stage source and ready delay
-xload_pb1 vin pb vin vin sky130_fd_pr__pfet_01v8 W=180 L=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+xload_pb1 vin pb vin vin sky130_fd_pr__pfet_01v8 W=240 L=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 xload_pb2 vin pb vin vin sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier gates on PC: the two folding cascodes
