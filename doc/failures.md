@@ -108,3 +108,9 @@ With the Miller loop probed at CC and the main loop open at AC, the first cut re
 | mirror W 32 um L 1 um, cascodes L 0.35 um | 47.2 | | xmco 70 mV above Vdsat at ss_hot with the W 28 um mirror |
 
 The second line from the bottom is the circuit as it stands. It reads 50.4 degrees at ss_cold and ss_hot. A larger N lifts the crossover at every load, since gm_p / gm_d follows it, and a wider second stage adds its gate and Cgd at X, which widens the spread of the crossover over load. The smaller mirror gains about 5 degrees at 10 mA, but its flicker then sets the output noise. The 55 degrees aimed at for tt were not reached.
+
+## Amplifier layout: snake leg on half a grid step
+After the resize, xrbp (264.88 um at 2.85 um) is drawn as eleven legs of the generator's serpentine. Magic extracted 264.82 um for legs of 26.12 um and 264.93 um for legs of 26.13 um, which is 22.5 um short of eleven legs, but 266.83 um for legs of 26.125 um, half a grid step between them. The legs are 26.13 um long, on the 0.01 um grid, and `signoff extract signoff/core.toml mahlo_ea` reads 264.93 um. The other resistors of the amplifier are straight and extract at their drawn lengths (2 x 35.39, 2 x 22.35 and 2.15 um against 70.77, 44.69 and 2.15 um).
+
+## Amplifier gain into GATE below the ea_gain row
+`signoff sim signoff/core.toml core_ea` reads 35.1 dB at tt, 34.7 at ss_cold, 33.7 at ss_hot and 33.5 dB at ff_hot on the extracted amplifier, against the 60 dB of the row ea_gain. The same command with `--schematic` reads 35.0 dB at tt, and 34.8 dB on the schematic as it stood before the resize. A copy of the bench that also printed v(x) gave 40.7 dB from the input pair to X and -5.8 dB from X to GATE at tt on the schematic. The first stage's gain is gm1, near 56 uS, into about 2 MOhm at X, which the degenerated mirror's output resistance sets. The second stage works into the diode that the pass device mirrors, so its gain stays below 1. With this circuit the gain into GATE cannot reach 60 dB, and the row stays unmet.
