@@ -358,26 +358,28 @@ def draw_ea(library):
     d, o = inner("dm", "dm", "sm"), inner("x", "dm", "so")
     m, f = inner("fm", "pbl", "fm_t"), inner("fo", "pbl", "fo_t")
     spare = resistor("VSS", "VSS")
+
+    # Put the cascodes in the row above the mirror, and the mirror under the spines, to keep dm short
     rows = [
         [("pair", ground), ("pair", a), ("pair", b), ("pair", b), ("pair", a), ("pair", ground),
          ("n_bias", n("tail", "NB", "VSS", "VSS")), ("n_bias", n("pbl", "NB", "VSS", "VSS"))],
-        [("mirror", ground), ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d),
-         ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d), ("mirror", ground)]
-        + [("stage2", n("GATE", "x", "s2", "VSS", 15))] * 4,
-        [("n_short", n("delay", "rdyb", "VSS", "VSS")), ("n_short", n("rdyb", "RDY", "VSS", "VSS")),
-         ("n_short", n("ready", "held", "VSS", "VSS")), ("n_slow", n("held", "delay", "VSS", "VSS")),
-         ("n_hold", n("x", "held", "VSS", "VSS")), ("n_hold", n("x", "ENB", "VSS", "VSS")),
-         ("n_pull", n("CC", "held", "VSS", "VSS")), ("n_delay", n("VSS", "delay", "VSS", "VSS"))],
+        [("stage2", n("GATE", "x", "s2", "VSS", 15))] * 4
+        + [("mirror", ground), ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d),
+           ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d), ("mirror", ground)],
+        [("fold", supply), ("fold", m), ("fold", f), ("fold", f), ("fold", m), ("fold", supply),
+         ("cascode", p("dm", "PC", "fm", "VIN", 3)), ("cascode", p("dm", "PC", "fm", "VIN", 3)),
+         ("cascode", p("x", "PC", "fo", "VIN", 3)), ("cascode", p("x", "PC", "fo", "VIN", 3)),
+         ("p_bias", p("pbl", "pbl", "pbs", "VIN"))],
         [("r_mirror", spare), ("r_mirror", resistor("mirror_d", "sm")), ("r_mirror", resistor("mirror_o", "so")),
          ("r_mirror", resistor("mirror_o", "VSS_mirror")), ("r_mirror", resistor("mirror_d", "VSS_mirror")),
          ("r_mirror", spare),
          ("r_fold", spare), ("r_fold", resistor("fold_m", "fm_t")), ("r_fold", resistor("fold_o", "fo_t")),
          ("r_fold", resistor("fold_o", "VIN_star")), ("r_fold", resistor("fold_m", "VIN_star")), ("r_fold", spare),
          ("r_bias", resistor("VIN_star", "pbs")), ("r_stage2", resistor("s2", "VSS_stage2"))],
-        [("fold", supply), ("fold", m), ("fold", f), ("fold", f), ("fold", m), ("fold", supply),
-         ("cascode", p("dm", "PC", "fm", "VIN", 3)), ("cascode", p("dm", "PC", "fm", "VIN", 3)),
-         ("cascode", p("x", "PC", "fo", "VIN", 3)), ("cascode", p("x", "PC", "fo", "VIN", 3)),
-         ("p_bias", p("pbl", "pbl", "pbs", "VIN"))],
+        [("n_short", n("delay", "rdyb", "VSS", "VSS")), ("n_short", n("rdyb", "RDY", "VSS", "VSS")),
+         ("n_short", n("ready", "held", "VSS", "VSS")), ("n_slow", n("held", "delay", "VSS", "VSS")),
+         ("n_hold", n("x", "held", "VSS", "VSS")), ("n_hold", n("x", "ENB", "VSS", "VSS")),
+         ("n_pull", n("CC", "held", "VSS", "VSS")), ("n_delay", n("VSS", "delay", "VSS", "VSS"))],
         [("diode", p("GATE", "GATE", "VIN", "VIN"))] * 17
         + [("source", p("GATE", "PB", "VIN", "VIN", 12)),
            ("p_delay", p("delay", "PB", "VIN", "VIN")), ("p_short", p("rdyb", "RDY", "VIN", "VIN")),
