@@ -114,3 +114,9 @@ After the resize, xrbp (264.88 um at 2.85 um) is drawn as eleven legs of the gen
 
 ## Amplifier gain into GATE below the ea_gain row
 `signoff sim signoff/core.toml core_ea` reads 35.1 dB at tt, 34.7 at ss_cold, 33.7 at ss_hot and 33.5 dB at ff_hot on the extracted amplifier, against the 60 dB of the row ea_gain. The same command with `--schematic` reads 35.0 dB at tt, and 34.8 dB on the schematic as it stood before the resize. A copy of the bench that also printed v(x) gave 40.7 dB from the input pair to X and -5.8 dB from X to GATE at tt on the schematic. The first stage's gain is gm1, near 56 uS, into about 2 MOhm at X, which the degenerated mirror's output resistance sets. The second stage works into the diode that the pass device mirrors, so its gain stays below 1. With this circuit the gain into GATE cannot reach 60 dB, and the row stays unmet.
+
+## Amplifier layout: mirror length on the generator's grid
+Magic's nfet_01v8 generator draws the mirror's L of 0.875 um as 0.88 um, on its 0.01 um grid, and the extraction carries L 0.88 um for xmmd and xmmo. The 0.6% lies within LVS's 1% and is the same for both halves of the mirror, so the mirror stays drawn with the generator.
+
+## Amplifier layout: wiring at the mirror node dm
+With the rows stacked as input pair, mirror and second stage, logic, resistors, folding sources and cascodes, and diode, dm ran from the mirror in the second row to the cascodes in the fifth. Magic extracted 69 fF on dm, 283 fF on GATE and 204 fF on X. The loop bench on the extracted bias and amplifier (`signoff sim signoff/mahlo.toml loop`, with both blocks' layouts named in the configuration) then read 44.0 degrees at tt and 44.6 at ff_hot, both at the Miller loop at 10 mA, against 49.4 and 49.1 degrees on the schematic. Lumped capacitors added to a copy of the schematic (loop bench at tt, 50 pF of PLL decoupling) showed that the wiring at dm cost about 5 degrees, the 88 fF that Magic extracts between Cc's plates in addition to the device about 2 degrees, and the rest of the wiring at fm under 0.5 degrees, while the wiring at X gained about 3 degrees. The folding and cascode row now sits directly above the mirror row, and the mirror at the right end of its row under the spines. dm fell to 52 fF and GATE to 262 fF, and the loop bench on the extraction reads 45.6 degrees at tt and 46.2 at ff_hot. With 30 pF of PLL decoupling it reads 41.8 degrees at tt and 41.7 at ff_hot, below the 45 degrees of the row phase_margin_pll_range. The loop bench was not run on the extraction at ss_cold or ss_hot.
