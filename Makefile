@@ -4,11 +4,11 @@ CONFIG := signoff/mahlo.toml
 BENCHES := regulate dc noise loop psrr iq startup biasstart loadstep
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff crossings noload plots layout clean
+.PHONY: all test pytest signoff crossings poles noload plots layout clean
 
 # run every bench once at tt and print the table
 # A missed row is printed and does not stop the loop; a run without figures does.
-all:
+all: layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/make/$$bench > build/$$bench.tt.log 2>&1; \
 	  grep -q "^$$bench tt: .*=" build/$$bench.tt.log || { cat build/$$bench.tt.log; exit 1; }; \
@@ -16,7 +16,7 @@ all:
 	done
 	@cat build/make/*/spec/table.md | sort -ru
 
-all test signoff crossings noload: | build
+all test signoff crossings poles noload: | build
 build:
 	mkdir -p build
 
@@ -25,14 +25,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Both configurations read the drawn core from build/gds.
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # operating-point headroom at the corner crossings
+# The bench reads device names, so it runs on the schematic.
 crossings:
-	signoff sim $(CONFIG) headroom --corner ss_cold 2>&1 | head -n 1
-	signoff sim $(CONFIG) headroom --corner ff_hot 2>&1 | head -n 1
-	signoff sim $(CONFIG) headroom --corner ff_hot --at vdd=1.62 2>&1 | head -n 1
+	signoff sim $(CONFIG) headroom --corner ss_cold --schematic 2>&1 | head -n 1
+	signoff sim $(CONFIG) headroom --corner ff_hot --schematic 2>&1 | head -n 1
+	signoff sim $(CONFIG) headroom --corner ff_hot --at vdd=1.62 --schematic 2>&1 | head -n 1
+
+# Miller loop pole table and pass-to-diode ratio at every corner, on the schematic
+poles:
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CONFIG) poles --corner $$corner --schematic 2>&1 | head -n 1; \
+	done
 
 # no-load pass current at every corner
 noload:

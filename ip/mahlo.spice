@@ -21,16 +21,14 @@ xfb VIN VSS VOUT FBD sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 xcout VIN VSS VOUT nbl EN mahlo_cout
 
 * estimated wire loads between blocks
+* The bias and the amplifier are drawn and carry their extracted wiring, so NB, PB, PC and RDY,
+* which run only between the two, get no estimate; the short route between the blocks is not drawn.
 cw_gate gate VSS 60f
 cw_fbd FBD VSS 15f
 cw_fba FBA VSS 15f
 cw_vout VOUT VSS 250f
 cw_cc CC VSS 10f
-cw_nb nb VSS 30f
-cw_pb pb VIN 30f
-cw_pc pc VSS 20f
 cw_nbl nbl VSS 40f
-cw_rdy rdy VSS 10f
 cw_enb enb VSS 20f
 .ends mahlo_open
 
