@@ -44,6 +44,7 @@ print gate_v vout_v
 alter vref_src acmag = 1
 ac lin 1 1 1
 let gain_db = db(mag(v(gate) / (v(vref) - v(inn))))
-print gain_db
+let loop_gain_db = db(mag(v(fbd) / (v(vref) - v(inn))))
+print gain_db loop_gain_db
 .endc
 .end
