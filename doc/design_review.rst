@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. A second reading of the plan gave four more cases (S1 to S4), and the circuit as built, which differs from the plan, was read once more by one reader with only the specification and the as-built plan (F1 onwards). Each finding has a test or run that covers it. The results column says what that run showed on the schematic at the corners named, with the run that made it.
+The plan was reviewed before design work by readers who had only the requirements and the plan. A second reading of the plan gave four more cases (S1 to S4), and the circuit as built, which differs from the plan, was read once more by one reader with only the specification and the as-built plan (F1 onwards). The first cut was then reviewed with its measurements (K1 to K7). Each finding has a test or run that covers it. The results column says what that run showed on the schematic at the corners named, with the run that made it.
 
 Findings of the first review
 ----------------------------
@@ -21,19 +21,19 @@ Findings of the first review
      - blocks phase_margin
      - Second stage into a PMOS diode that the pass device mirrors; the Miller loop gets its own budget.
      - loop bench, CC probe and a small load kick at every load and corner
-     - The kick decays at every load and corner. The CC probe's least reading is 30.9 degrees at tt and 12.4 at ff_hot, so the row stays open.
+     - The kick decays at every load and corner. With the CC probe taken as K1 asks, the least margin on the extracted core is 45.6 degrees at tt and 46.2 at ff_hot.
    * - R2
      - A probe at FB alone measures the main loop with the Miller loop closed inside it, and could pass a ringing circuit.
      - risks phase_margin
      - Second probe at CC; the figure is the worst over every crossing of either probe.
      - planted fault cc_output_side, which must fail phase_margin
-     - With Cc on the output-side folding node the kick never decays and pm_min_deg reads 0 at tt.
+     - With Cc on the output-side folding node, in schematic and layout alike, pm_min_deg reads -118 degrees at tt.
    * - R3
      - Above gm_cas / (2 pi Cc) the loop gain flattens and the cascode pair is barely damped.
      - blocks phase_margin
      - Cascode gm of three times beta gm1 or more, a capacitance at X, Cc of 5 to 8 pF.
      - loop bench prints peaking_db; load kick
-     - Cascodes at 27 uA give gm_cas / (2 pi Cc) near 25 MHz with Cc at 3 pF. The FB loop shows no closed-loop peaking at tt.
+     - Cascodes at 26 uA give gm_cas / (2 pi (Cc + C_fm)) near 36 MHz at tt with Cc at 2 pF. The FB loop's closed-loop peaking is 0.4 dB at tt and 4.3 dB at ff_hot on the extracted core.
    * - R4
      - With GATE tied to VSS through the stage-2 NMOS, PSRR at 10 kHz loses 14 to 24 dB.
      - blocks psrr_10k at ss_hot
@@ -45,13 +45,13 @@ Findings of the first review
      - blocks phase_margin at no load
      - No-load pass current of 150 uA or more at every corner.
      - noload bench at every corner (make noload); iq bench
-     - 150.1 uA at tt and 146.2 to 153.8 uA over the corners, so the ss corners sit 4 uA under the plan's 150 uA. Iq is 283.3 uA at tt.
+     - 143.2 uA at tt and 139.2 to 146.7 uA over the corners (`make noload`, schematic), 7 to 11 uA under the plan's 150 uA, since the bleed was cut to 123 uA to pay for the second stage's standing current. The loop at no load holds 46.5 degrees or more on the extracted core.
    * - R6
      - A constant-gm bleed falls to 0.63 of its value at ss_cold.
      - risks phase_margin at ss_cold
      - The bleed is mirrored from IBIAS.
      - noload bench at every corner
-     - The bleed block alone gives 130.6 to 133.8 uA over the four corners, and the pass device carries 146.2 uA or more at no load.
+     - The pass device carries 139.2 uA or more at no load at every corner with the 123 uA bleed.
    * - R7
      - IBIAS steered into the multiplier raises its running current by 11 to 31%.
      - risks phase_margin and psrr_10k
@@ -149,15 +149,15 @@ Findings on the circuit as built
    * - F1
      - At ff_hot and no load the diode has 0.32 V less across it than the pass device has, so the mirror ratio rises from 12 to about 35 and the GATE pole falls to about 17 MHz, on top of the Miller crossover.
      - blocks phase_margin
-     - None yet. A longer pass device and diode (L 0.25 um) was tried and cut the tt margin to 14 degrees, so the finding stays open.
-     - loop bench at ff_hot, all loads
-     - The least margin is 12.4 degrees at ff_hot, from the CC probe; the kick still decays there. Open.
+     - Pass device and diode at L 0.2 um, N = 14, with Cc at 2 pF and C_X at 1.5 pF (K3, K7). An earlier try at L 0.25 um with the old Cc and C_X cut the margin read by the old probe to 14 degrees.
+     - loop bench at ff_hot, all loads; poles bench at ff_hot
+     - The ratio at ff_hot is 16.7 at no load and the GATE pole 15 MHz. The least margin at ff_hot is 49.1 degrees on the schematic and 46.2 on the extracted core.
    * - F2
      - The pole gm_cas / Cc (about 25 MHz) lies inside the Miller loop and below its crossover at 10 mA, which costs about 50 degrees.
      - risks phase_margin
-     - None yet. More cascode current was tried (36 uA) and moved the ff_hot accuracy to 5.5%, so the finding stays open.
-     - loop bench, CC probe
-     - 30.9 degrees at tt, 27.3 at ss_hot. Open.
+     - Cc cut to 2 pF, so gm_cas / (Cc + C_fm) rises to about 36 MHz at tt, and the Miller crossover held below it (K3). More cascode current (36 uA) had moved the ff_hot accuracy to 5.5%.
+     - loop bench, CC probe with the main loop open at AC
+     - 45.6 degrees at tt and 47.0 at ss_hot on the extracted core, at the Miller loop's crossing of 23.5 MHz at 10 mA.
    * - F3
      - At ss_cold, 1.62 V and 10 mA the pass device mirrors at 7.8 rather than 12, so the second stage carries 1.3 mA and X must rise to 1.1 V or more.
      - risks psrr_10k and line_low_supply
@@ -188,3 +188,61 @@ Findings on the circuit as built
      - The gates are an lvt nfet of W 2 um beside an lvt pfet of W 8 um.
      - a block run of the divider at every corner, outside the repository
      - 2.7 kOhm at ss_cold, 0.55 kOhm at ff_hot; Thevenin at FB 10.6 to 15.2 kOhm.
+
+Findings of the review of the first cut
+---------------------------------------
+
+Results on the extracted core come from runs in which mahlo_ea and mahlo_bias are simulated from Magic's capacitance extraction (`signoff/mahlo.toml` names their layouts), with 50 pF of PLL decoupling unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - K1
+     - The CC probe was taken with the main loop closed, so its return ratio carried the main loop's right-half-plane poles, and its crossings were no margins.
+     - blocks phase_margin
+     - The loop bench probes the Miller loop at CC with the main loop broken by 1 MH from FBD to FBA and 1 F from FBA to VSS, closed at DC and open at AC. The FB probe keeps the Miller loop closed. The load kick stays.
+     - loop bench at every corner and load
+     - The first cut read 36.6 degrees at tt with the corrected probe (`signoff sim signoff/mahlo.toml loop --corner tt`, schematic). The resized circuit on the extracted core reads 45.6 degrees at tt, 46.7 at ss_cold, 47.0 at ss_hot and 46.2 at ff_hot, and the kick decays at every load and corner.
+   * - K2
+     - The margin was folded into 0 to 180 degrees, so a loop 50 degrees past -180 read as 50 degrees of margin.
+     - blocks phase_margin (false pass)
+     - The fold is removed. The margin is 180 plus the phase unwrapped from the low-frequency branch, and every crossing of either probe counts with its sign.
+     - pytest cases test_three_pole_loop_past_180_reads_negative, test_margin_just_past_180_is_not_folded_to_positive and test_inner_loop_returns_rising_and_falling_crossing_with_signs; planted fault cc_output_side
+     - The cases pass. The planted fault, applied to schematic and layout, reads -118 degrees at tt.
+   * - K3
+     - The Miller loop's crossover lay on the cascode buffer's input pole at tt and on the GATE pole at ff_hot, 37 and 25 degrees.
+     - blocks phase_margin
+     - The budget is written as equations with a pole table from the operating point (poles bench). Cc is 2 pF, C_X 1.5 pF, the mirror W 28 um L 0.875 um, the standing current 60 uA, and the ratio holds (K7).
+     - poles bench at every corner (`make poles`); loop bench at every corner
+     - The Miller loop crosses at 7 MHz at no load and 25 MHz at 10 mA at tt, below f_cas (36 MHz) and f_mir (49 MHz). The least margin is 49.1 to 50.4 degrees on the schematic and 45.6 to 47.0 on the extracted core.
+   * - K4
+     - Stability was shown only with the bench's 50 pF of PLL decoupling. With 1 pF the Miller loop fell to 7.2 degrees at ff_hot.
+     - risks phase_margin with a real PLL
+     - The datasheet states a supported range of 30 to 70 pF, and the own row phase_margin_pll_range runs the loop bench at both ends at every corner.
+     - loop bench with cpll at 30 and 70 pF at every corner
+     - 45.5 degrees or more on the schematic, but 41.7 degrees at ff_hot and 41.8 at tt with 30 pF, and 42.8 at ff_hot with 70 pF, on the extracted core. Open after the attempts in the failure notes.
+   * - K5
+     - One dc point converged only through ngspice's transient fallback.
+     - risks vout_accuracy
+     - The 30 points are one dc analysis, each started from the point before, with raised iteration limits. The bench's post counts the points that needed gmin stepping and fails on any transient fallback.
+     - dc bench at every corner with 30 samples; pytest cases in test_post.py
+     - No point falls back at any corner or sample (dc_transient_points = 0 in every run).
+   * - K6
+     - Layout moves the figures with least margin: shared VIN and VSS returns, Cc's bottom plate on fm, GATE wiring, a thin PSRR margin.
+     - risks vout_accuracy, phase_margin, psrr_10k
+     - The layout holds a VIN star for xrfm, xrfo and xrbp, the mirror resistors' VSS apart from xr5, Cc's bottom plate on CC, dm at 52 fF and PC clear of fm, dm and X. PSRR and Iq were held with margin on the schematic first.
+     - a loop run with 0.14 pF at fm, 0.15 pF at GATE and 30 fF at dm before drawing; every row on the extracted core
+     - The pre-layout run read 46.2 degrees at tt and 46.5 at ff_hot. Every binding row holds on the extracted core (see the datasheet), with PSRR at 10 kHz 45.1 dB at ss_hot.
+   * - K7
+     - The pass device mirrored its diode at 6.3 to 32, so the second stage carried 1.2 mA at 10 mA and the output cascode had 20 mV of headroom at ss_hot.
+     - blocks the PSRR margin; with K3, phase_margin at ff_hot
+     - Pass device and diode at L 0.2 um (W 1200 and 85 um, N = 14).
+     - poles bench at every corner, which prints the pass-to-diode ratio at 0, 1 and 10 mA; psrr bench at ss_hot
+     - The ratio stays within 9.8 to 16.7 over every corner and load, xmco keeps 103 mV above Vdsat at ss_hot and 10 mA, and PSRR at 10 kHz is 45.0 dB at ss_hot on the schematic.

@@ -10,9 +10,9 @@ This page follows the plan in the MAHLO architecture document and states where t
 |---|---|---|
 | mahlo_bias | VIN VSS IBIAS EN ENB NB PB NC PC NBL RDY | constant-gm beta multiplier (res_high_po), start-up kick from IBIAS switched off by a detector, RDY flag, IBIAS diode for the bleed (NBL), EN clamps |
 | mahlo_ea | VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB | folded cascode, second stage, diode, Cc, C_X, GATE and X hold switches |
-| mahlo_pass | VIN GATE VOUT | pfet_01v8, W 720 um, L 0.15 um |
+| mahlo_pass | VIN GATE VOUT | pfet_01v8, W 1200 um, L 0.2 um |
 | mahlo_fb | VIN VSS VOUT FB SEL0..7 SELB0..7 | res_high_po string, 20 uA, eight taps with transmission gates |
-| mahlo_cout | VIN VSS VOUT NBL EN | 100 pF cap_mim_m3_1 and a 130 uA bleed mirrored from IBIAS, switched by EN |
+| mahlo_cout | VIN VSS VOUT NBL EN | 100 pF cap_mim_m3_1 and a 123 uA bleed mirrored from IBIAS, switched by EN |
 | mahlo_ctrl | VIN VSS EN TRIM0..2 ENB SEL0..7 SELB0..7 | trim decoder and enable buffer in sky130_fd_sc_hd cells powered from VIN |
 
 ## Differences from the plan
@@ -90,7 +90,28 @@ The first cut had N = 12 at L 0.15 um. With the ratio held, the second stage car
 
 The loop holds 45 degrees with 30 to 70 pF of PLL decoupling behind the 2 Ohm grid, which the row phase_margin_pll_range checks at every corner. The least margins at the ends were 45.7 (tt), 46.9 (ss_cold), 46.9 (ss_hot) and 45.5 degrees (ff_hot) at 30 pF, all at the Miller loop and 10 mA, and 52.6, 53.6, 53.6 and 45.5 degrees at 70 pF, where ff_hot is limited by the main loop at no load (`signoff sim signoff/mahlo.toml loop --corner C --at cpll=30p`, on the schematic). With 10 pF the Miller loop fell to 38.4 degrees at tt, and with 80 pF the main loop fell to 43.9 degrees at ff_hot, so you must keep the PLL domain's decoupling within this range.
 
-With 0.14 pF added at fm, 0.15 pF at GATE and 30 fF at dm, as the layout is expected to add, the least margin was 46.2 degrees at tt and 46.5 at ff_hot (loop bench on a copy of the schematic with these capacitors, 50 pF of PLL decoupling). The extracted core must be checked again once it exists.
+With 0.14 pF added at fm, 0.15 pF at GATE and 30 fF at dm, as the layout was expected to add, the least margin was 46.2 degrees at tt and 46.5 at ff_hot (loop bench on a copy of the schematic with these capacitors, 50 pF of PLL decoupling). On the extracted core the loop bench reads 45.6 degrees at tt, 46.7 at ss_cold, 47.0 at ss_hot and 46.2 at ff_hot with 50 pF, but only 41.7 to 43.2 degrees with 30 pF and 42.8 degrees at ff_hot with 70 pF. The range row therefore stays open on the extracted core, and the attempts to widen it are in the failure notes.
+
+## Drawn core
+
+The amplifier and the bias block are drawn by `layout/core.py` (`make layout`), which writes build/gds/mahlo_ea.gds and build/gds/mahlo_bias.gds. Every device comes from the kit's own Magic generators, run in batch, and the script places them in rows with guard rings and wires them on fixed tracks: one met2 track for each net in the channel above a row, and one met3 spine for each net over the rows. No general router is used.
+
+| block | size | area | devices |
+|---|---|---|---|
+| mahlo_ea | 132.6 x 176.2 um | 23,368 um2 | 36 after LVS merges fingers and drops dummies |
+| mahlo_bias | 103.1 x 151.3 um | 15,600 um2 | every device of the schematic |
+
+Areas are from the lvs check of `signoff run signoff/core.toml`. The amplifier holds these arrangements:
+
+- The input pair xm1/xm2 is drawn in common centroid (dummy, A, B, B, A, dummy) inside shared guard rings.
+- The folding sources and the mirror are interdigitated with dummies at each end, at even finger counts, and the matched resistor pairs are interleaved with dummies.
+- xrfm, xrfo and xrbp take VIN from a star of their own, which carries no second-stage or pass current, and the mirror resistors return to VSS apart from xr5.
+- Cc's top plate is on fm and its bottom plate on CC, with nothing at VIN under it.
+- The folding and cascode row sits directly above the mirror row, which keeps the mirror node dm at 52 fF.
+
+In the bias block the multiplier's PMOS mirror is interdigitated (A B A B B A B A) with dummies, and xcore_n1 sits between the four units of xcore_n2. The 3 MOhm PC filter resistor is folded into 101 legs, and the 8 pF MOS capacitor sits in an n-well of its own at VSS.
+
+Magic's capacitance extraction puts 140 fF on fm (88 fF of it between Cc's plates, beside the device), 52 fF on dm, 262 fF on GATE, 199 fF on X and 134 fF on CC. PC couples 2.2 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
 
 ## Corners, benches and rows
 
