@@ -20,6 +20,9 @@ iprobe_cc 0 cc dc 0 ac 0
 lbreak fbd fbm 1p
 cbreak fba 0 1e-21
 
+* Raise the iteration limit and lower gmin, since the operating point before the kick at 10 uA fell back to a transient at tt.
+.options itl1=400 gmin=1e-13
+
 .control
 foreach load 0 10u 100u 1m 3m 10m
   alterparam iload = $load
