@@ -87,13 +87,13 @@ Findings of the first review
      - fails psrr_1m
      - PC referred to VSS and RC-filtered.
      - psrr bench, psrr_1m_db
-     - 16.0 dB at tt and 12.0 dB at ss_cold, below the 20 dB stretch row.
+     - 18.4 dB at tt and 14.3 dB at ss_hot on the extracted core, below the 20 dB stretch row.
    * - R13
      - The CI estimate left out the extracted repeats.
      - cosmetic
      - Count corrected.
      - CI time printed by each run
-     - No extracted runs yet.
+     - `make test` took 1305 s in `.ci/run` on a clean clone with every row on the extracted core, on 8 cores.
 
 Cases of the second reading
 ---------------------------

@@ -1,6 +1,6 @@
 # MAHLO
 
-MAHLO is a low-noise, output-capacitorless LDO hard block for the PLL and clock domain of a SKY130 SoC. It turns a 1.62 to 1.98 V rail into 1.20 V at 0 to 10 mA and is stable on on-chip capacitance alone. An NMOS-input folded cascode drives an NMOS second stage, whose current a diode-connected PMOS carries and the pass device mirrors. Cascode Miller compensation feeds VOUT back through a 3 pF MIM capacitor into the mirror-side folding node of the first stage. The whole IP is hand-written SPICE on sky130A and is simulated in ngspice.
+MAHLO is a low-noise, output-capacitorless LDO hard block for the PLL and clock domain of a SKY130 SoC. It turns a 1.62 to 1.98 V rail into 1.20 V at 0 to 10 mA and is stable on on-chip capacitance alone. An NMOS-input folded cascode drives an NMOS second stage, whose current a diode-connected PMOS carries and the pass device mirrors. Cascode Miller compensation feeds VOUT back through a 2 pF MIM capacitor into the mirror-side folding node of the first stage. The whole IP is hand-written SPICE on sky130A and is simulated in ngspice. The error amplifier and the bias block are drawn by a gdstk script from the kit's own Magic device generators, and every row is simulated with those two blocks taken from their extraction.
 
 ```
  VIN ──┬───────────────────┬─────────────────┬───────────────┐
@@ -25,38 +25,44 @@ MAHLO is a low-noise, output-capacitorless LDO hard block for the PLL and clock 
 
 ## Results
 
-The table gives the worst figure over the corners tt, ss_cold, ss_hot and ff_hot in the run of `signoff run signoff/mahlo.toml` on this commit's tree, which ended SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from a model. The MAHLO datasheet gives each corner.
+The table gives the worst figure over the corners tt, ss_cold, ss_hot and ff_hot in the last `signoff run` of signoff/mahlo.toml, made by `.ci/run` on a clean clone, which ended SIGNOFF OPEN. Every figure is from the extracted core: mahlo_ea and mahlo_bias come from Magic's capacitance extraction of their layout, and the other blocks are schematic with estimated wire loads. No figure comes from a model. The MAHLO datasheet gives each corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| main function at tt | 1.176 to 1.224 V | 1.199 V | tt | met |
-| main function | 1.176 to 1.224 V | 1.197 V | ss_cold | met |
-| accuracy over line, load and 30 mismatch samples | 2% | 1.64% | ff_hot | met |
-| line deviation at 1.62 V | 1% | 0.12% | ff_hot | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | 80 uVrms | 66.2 uVrms | ss_hot | met |
-| phase margin, both loops, 0 to 10 mA | 45 deg | 12.4 deg | ff_hot | open (30.9 at tt) |
-| PSRR at 10 kHz, 10 mA | 40 dB | 40.3 dB | ss_hot | met |
-| quiescent current at tt | 300 uA | 283.3 uA | tt | met |
-| start-up overshoot | 5% | 0.69% | ss_hot | met |
-| start-up settling from 50 us | 1% | 0.0032% | ss_cold | met |
+| main function at tt | 1.176 to 1.224 V | 1.200 V | tt | met |
+| main function | 1.176 to 1.224 V | 1.199 V | ss_cold | met |
+| accuracy over line, load and 30 mismatch samples | 2% | 1.54% | ff_hot | met |
+| line deviation at 1.62 V | 1% | 0.081% | ff_hot | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | 80 uVrms | 70.2 uVrms | ss_hot | met |
+| phase margin, both loops, 0 to 10 mA | 45 deg | 45.6 deg | tt | met |
+| phase margin with 30 and 70 pF of PLL decoupling (own row) | 45 deg | 41.7 deg | ff_hot, 30 pF | open |
+| PSRR at 10 kHz, 10 mA | 40 dB | 45.1 dB | ss_hot | met |
+| quiescent current at tt | 300 uA | 288.4 uA | tt | met |
+| start-up overshoot | 5% | 0.98% | ff_hot | met |
+| start-up settling from 50 us | 1% | 0.0024% | ss_hot | met |
 | bias start-up | 0.95 | 1.000 | ss_hot | met |
-| load step (stretch) | 120 mV | 50.9 mV | ss_hot | met |
-| PSRR at 1 MHz (stretch) | 20 dB | 12.0 dB | ss_cold | missed |
+| load step (stretch) | 120 mV | 65.5 mV | ss_hot | met |
+| PSRR at 1 MHz (stretch) | 20 dB | 14.3 dB | ss_hot | missed |
 
-The phase-margin row is the one binding row still open. The main loop, opened at FB, shows 79 degrees or more, and a small load kick decays at every load and corner. The Miller loop, opened at CC with the main loop closed, crosses 0 dB a second time at 11 to 30 MHz with its phase only 12 to 31 degrees from 180. The reasons and the state of every open item are in signoff/pending, which CI prints. In one dc run an operating point converged only through ngspice's transient fallback, as the run's notes say.
+The drawn blocks are judged on their own in signoff/core.toml, whose last run ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for both blocks, the amplifier's DC gain into the pass device's gate (33.5 dB at worst, ff_hot, against 20 dB) and the bias block's start-up alone (1.0005 at worst). The amplifier is 23,368 um2 and the bias block 15,600 um2.
+
+The phase margin holds with the bench's 50 pF of PLL decoupling. At 30 and 70 pF the extracted core falls below 45 degrees, so that own row stays open with the attempts recorded in the failure notes. The Verilog-A model, the control logic's RTL with its bench and flow, and their planted faults are not built yet. Every open item is in signoff/pending, which CI prints.
 
 ## Using the repository
 
-You need these tools on PATH: `signoff`, the project's sign-off command, ngspice 45, and Python 3 with numpy and pytest, with the sky130A kit under `$PDK_ROOT`. Only a run of `signoff` that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+You need these tools on PATH: `signoff`, the project's sign-off command, ngspice 45, Magic, netgen and KLayout, and Python 3 with numpy, pytest and gdstk, with the sky130A kit under `$PDK_ROOT`. Only a run of `signoff` that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | runs every bench once at tt and prints the table |
-| `make test` | runs the pytest cases and `signoff run` on each configuration in signoff/ |
+| `make` | draws the core and runs every bench once at tt, then prints the table |
+| `make layout` | draws mahlo_ea and mahlo_bias into build/gds with layout/core.py |
+| `make test` | runs the pytest cases and `signoff run` on signoff/core.toml and signoff/mahlo.toml |
 | `make crossings` | prints the least Vds less Vdsat of the analog transistors at ss_cold, ff_hot and ff_hot at 1.62 V |
+| `make poles` | prints the Miller loop's pole table and the pass-to-diode ratio at every corner, on the schematic |
 | `make noload` | prints the pass-device current with no external load at every corner |
 | `make gmid` | sweeps the gm/ID tables of the kit's transistors into build/gmid/ |
 | `make plots` | redraws the datasheet's plots from the tt runs of `make` |
+| `python3 doc/core_picture.py` | redraws the picture of the drawn core from build/gds |
 
 The headroom bench's log lists every transistor's margin.
 
@@ -65,8 +71,9 @@ The headroom bench's log lists every transistor's margin.
 | folder | content |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, and the top level mahlo.spice |
+| layout/ | core.py, the script that draws mahlo_ea and mahlo_bias |
 | benches/ | plain ngspice decks, one a row, and load.spice with the bench surroundings |
 | mahlo/ | Python package: raw-file reader, measurements, bench post-processing, gm/ID sweeps, headroom |
-| signoff/ | the sign-off configuration, the project's copy of the locked limits and the pending list |
+| signoff/ | the sign-off configurations (mahlo.toml for the whole circuit, core.toml for the drawn blocks), the project's copy of the locked limits and the pending list |
 | tests/ | pytest cases and planted faults |
 | doc/ | datasheet, design review, failures and the as-built architecture |
