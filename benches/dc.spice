@@ -25,13 +25,6 @@ if points ne 30
 end
 
 * report every point
-let loads = vector(6)
-let loads[0] = 0
-let loads[1] = 10e-6
-let loads[2] = 100e-6
-let loads[3] = 1e-3
-let loads[4] = 3e-3
-let loads[5] = 10e-3
 let k = 0
 while k < 30
   let supply = v(vin)[k]

@@ -35,8 +35,23 @@ def devices(cells, cell, path):
             yield from devices(cells, master, f"{path}.{words[0].lower()}")
 
 
+def device_vector(path, model, key):
+    """ngspice's name for an operating-point value of a kit MOSFET."""
+    return f"@m.{path}.msky130_fd_pr__{model}[{key}]"
+
+
+def simulate(folder, name, text):
+    """Run a deck in batch in the run folder, keep its log, and return its output; fail on any error."""
+    (folder / f"{name}.spice").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error|no such vector", done.stdout + done.stderr):
+        raise SystemExit(f"{name}: ngspice failed; see {name}.log")
+    return done.stdout
+
+
 def deck(found):
-    vectors = [f"@m.{path}.msky130_fd_pr__{model}[{key}]" for path, model in found for key in ("vds", "vdsat", "id")]
+    vectors = [device_vector(path, model, key) for path, model in found for key in ("vds", "vdsat", "id")]
     lines = [
         "* MAHLO headroom",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -61,11 +76,7 @@ def main():
     found = list(devices(subcircuits(), "mahlo", "xdut"))
     print(f"headroom: {len(found)} transistors at {os.environ['SIGNOFF_CORNER']}, {os.environ['SIGNOFF_VDD']} V, {LOAD_MA:g} mA",
           file=sys.stderr)
-    (folder / "headroom.spice").write_text(deck(found))
-    done = subprocess.run(["ngspice", "-b", "headroom.spice"], cwd=folder, capture_output=True, text=True)
-    (folder / "headroom.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error|no such vector", done.stdout + done.stderr):
-        raise SystemExit("headroom: ngspice failed; see headroom.log")
+    simulate(folder, "headroom", deck(found))
     numbers = [float(word) for word in (folder / "headroom.txt").read_text().split()]
     width = 2 * 3 * len(found)
     if len(numbers) != width:

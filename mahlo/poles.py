@@ -3,11 +3,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from mahlo.headroom import ROOT, devices, subcircuits
+from mahlo.headroom import ROOT, device_vector, devices, simulate, subcircuits
 
 LOADS = ("0", "100u", "1m", "10m")
 EA = "xdut.xcore.xea"
@@ -32,10 +31,6 @@ def parameter(name, default):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
-def vector(path, model, key):
-    return f"@m.{path}.msky130_fd_pr__{model}[{key}]"
-
-
 def deck(found, capacitors, cpll):
     """Operating points at every load, printed as name = value."""
     models = dict(found)
@@ -57,7 +52,7 @@ def deck(found, capacitors, cpll):
         "  echo \"load $load\"",
     ]
     for path in wanted:
-        lines.append("  print " + " ".join(vector(path, models[path], key) for key in KEYS))
+        lines.append("  print " + " ".join(device_vector(path, models[path], key) for key in KEYS))
     lines.append("  print " + " ".join(f"v({node})" for node in NODES) + " i(vload_sense) i(vin)")
     lines.append("  print " + " ".join(f"@c.{name}.c1[capacitance]" for name in capacitors))
     lines += ["end", ".endc", ".end"]
@@ -84,7 +79,7 @@ def budget(values, found, capacitors, cpll):
 
     def device(role, key):
         path = ROLES[role] if role in ROLES else role
-        return values[vector(path, models[path], key).lower()]
+        return values[device_vector(path, models[path], key).lower()]
 
     def node(name):
         return values[f"v({name})".lower()]
@@ -145,12 +140,7 @@ def main():
                                               if "cap_mim" in " ".join(words)]
     print(f"poles: operating points at {corner}, {os.environ['SIGNOFF_VDD']} V, loads {', '.join(LOADS)}, "
           f"PLL decoupling {cpll * 1e12:g} pF", file=sys.stderr)
-    (folder / "poles.spice").write_text(deck(found, capacitors, cpll))
-    done = subprocess.run(["ngspice", "-b", "poles.spice"], cwd=folder, capture_output=True, text=True)
-    (folder / "poles.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error|no such vector", done.stdout + done.stderr):
-        raise SystemExit("poles: ngspice failed; see poles.log")
-    points = read_points(done.stdout)
+    points = read_points(simulate(folder, "poles", deck(found, capacitors, cpll)))
     if set(points) != set(LOADS):
         raise SystemExit(f"poles: read loads {sorted(points)}, expected {list(LOADS)}")
 

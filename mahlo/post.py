@@ -94,7 +94,7 @@ DC_POINTS = 30
 def operating_points(log_text):
     """Count how the dc points converged, from ngspice's notes in the deck's log.
 
-    Returns (points, gmin, transient): the points the deck reported, the
+    Returns (points, stepped, transient): the points the deck reported, the
     operating points that needed gmin or source stepping, and those that fell
     back to ngspice's transient operating point.
     """
