@@ -90,7 +90,7 @@ The first cut had N = 12 at L 0.15 um. With the ratio held, the second stage car
 
 The loop holds 45 degrees with 30 to 70 pF of PLL decoupling behind the 2 Ohm grid, which the row phase_margin_pll_range checks at every corner. The least margins at the ends were 45.7 (tt), 46.9 (ss_cold), 46.9 (ss_hot) and 45.5 degrees (ff_hot) at 30 pF, all at the Miller loop and 10 mA, and 52.6, 53.6, 53.6 and 45.5 degrees at 70 pF, where ff_hot is limited by the main loop at no load (`signoff sim signoff/mahlo.toml loop --corner C --at cpll=30p`, on the schematic). With 10 pF the Miller loop fell to 38.4 degrees at tt, and with 80 pF the main loop fell to 43.9 degrees at ff_hot, so you must keep the PLL domain's decoupling within this range.
 
-With 0.14 pF added at fm, 0.15 pF at GATE and 30 fF at dm, as the layout was expected to add, the least margin was 46.2 degrees at tt and 46.5 at ff_hot (loop bench on a copy of the schematic with these capacitors, 50 pF of PLL decoupling). On the extracted core the loop bench reads 45.6 degrees at tt, 46.7 at ss_cold, 47.0 at ss_hot and 46.2 at ff_hot with 50 pF, but only 41.7 to 43.2 degrees with 30 pF and 42.8 degrees at ff_hot with 70 pF. The range row therefore stays open on the extracted core, and the attempts to widen it are in the failure notes.
+With 0.14 pF added at fm, 0.15 pF at GATE and 30 fF at dm, as the layout was expected to add, the least margin was 46.2 degrees at tt and 46.5 at ff_hot (loop bench on a copy of the schematic with these capacitors, 50 pF of PLL decoupling). On the extracted core the loop bench (`signoff run signoff/mahlo.toml` in `.ci/run` on a clean clone) reads 45.6 degrees at tt, 46.7 at ss_cold, 47.0 at ss_hot and 46.2 at ff_hot with 50 pF, but only 41.7 to 43.2 degrees with 30 pF and 42.8 degrees at ff_hot with 70 pF. The range row therefore stays open on the extracted core, and the attempts to widen it are in the failure notes.
 
 ## Drawn core
 
@@ -111,7 +111,7 @@ Areas are from the lvs check of `signoff run signoff/core.toml`. The amplifier h
 
 In the bias block the multiplier's PMOS mirror is interdigitated (A B A B B A B A) with dummies, and xcore_n1 sits between the four units of xcore_n2. The 3 MOhm PC filter resistor is folded into 101 legs, and the 8 pF MOS capacitor sits in an n-well of its own at VSS.
 
-Magic's capacitance extraction puts 140 fF on fm (88 fF of it between Cc's plates, beside the device), 52 fF on dm, 262 fF on GATE, 199 fF on X and 134 fF on CC. PC couples 2.2 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
+Magic's capacitance extraction (`signoff extract signoff/core.toml mahlo_ea`, summing every capacitor on a net) puts 140 fF on fm (88 fF of it between Cc's plates, beside the device), 52 fF on dm, 262 fF on GATE, 199 fF on X and 134 fF on CC. PC couples 2.2 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
 
 ## Corners, benches and rows
 
