@@ -143,7 +143,7 @@ These attempts were run with `signoff sim signoff/mahlo.toml loop` at tt and ff_
 More degeneration in the second stage flattens its gm over load and gains about 10 degrees at tt, but at ss_hot and 10 mA it lifts X until the output cascode leaves saturation, and PSRR at 10 kHz falls below its limit. A smaller tail current lowers the unity-gain frequency and closes every corner above 48 degrees, but the first-stage loads' noise, divided by gm1, takes the output noise past 80 uVrms. Cc and C_X move the two ends against each other. The circuit as drawn is kept, since it holds every binding row, and the row phase_margin_pll_range stays open with its best figure, 41.7 degrees at ff_hot with 30 pF. The range stated in the datasheet is the one that the schematic supports. With 45 and 55 pF the extracted core reads 44.6 and 46.4 degrees at tt and 45.1 and 45.5 at ff_hot.
 
 ## Operating points through the transient fallback
-In the dc bench's first form, each of the 30 points was a cold operating point after `reset`, and one point at ss_cold converged only through ngspice's transient fallback, which can leave the ready delay and the holds unsettled. As one dc analysis with the default iteration limits, the point at 1.80 V and no load, right after 1.71 V and 10 mA, still fell back at tt. The points are now one dc analysis with itl1 and itl2 at 400, and the bench's post fails on any fallback. No point fell back in the 124 dc runs of the last `.ci/run`. The loop bench's operating point before the load kick at 10 uA also fell back at tt on the extracted core (`signoff run signoff/mahlo.toml` noted it). Raising itl1 alone did not help, since `reset` drops options set in `.control`, and `.options itl1=400 gmin=1e-13` in the deck removed it at every corner with the margins unchanged.
+In the dc bench's first form, each of the 30 points was a cold operating point after `reset`, and one point at ss_cold converged only through ngspice's transient fallback, which can leave the ready delay and the holds unsettled. As one dc analysis with the default iteration limits, the point at 1.80 V and no load, right after 1.71 V and 10 mA, still fell back at tt. The points are now one dc analysis with itl1 and itl2 at 400, and the bench's post fails on any fallback. No point fell back in the 124 dc runs of the last `.ci/run`. The loop bench's operating point before the load kick at 10 uA also fell back at tt on the extracted core (`signoff run signoff/mahlo.toml` noted it). Raising itl1 to 400, in `.control` or as `.options` in the deck, did not remove it. `.options itl1=400 gmin=1e-13` did, at every corner, with the margins unchanged.
 
 ## Amplifier LVS against the Miller capacitor's plates
 The first drawing of mahlo_ea put Cc's top plate on fm, while the schematic still read `xcc CC fm`, so LVS failed on that one device. The schematic now reads `xcc fm CC`, with the top plate on fm and the bottom plate on CC, as the layout draws it.
