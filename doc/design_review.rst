@@ -93,7 +93,7 @@ Findings of the first review
      - cosmetic
      - Count corrected.
      - CI time printed by each run
-     - `make test` took 1052 s in `.ci/run` on a clean clone with every row on the extracted core, on 8 cores.
+     - `make test` took 1144 s in the last `.ci/run` on a clean clone with every row on the extracted core, on 8 cores.
 
 Cases of the second reading
 ---------------------------
