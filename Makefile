@@ -59,5 +59,10 @@ plots:
 
 include mahlo/Makefile.inc
 
+# model, logic and flow, and the model's sweeps
+-include model/Makefile.inc
+-include flow/Makefile.inc
+-include doc/Makefile.inc
+
 clean:
 	rm -rf build
