@@ -62,7 +62,7 @@ include mahlo/Makefile.inc
 # model, logic and flow, and the model's sweeps
 -include model/Makefile.inc
 -include flow/Makefile.inc
--include doc/Makefile.inc
+-include sweeps/Makefile.inc
 
 clean:
 	rm -rf build
