@@ -7,11 +7,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "mahlo_ctrl.sv"]
-# figure, sources and the number of cases that the bench must run
+RTL = ROOT / "rtl" / "mahlo_ctrl.sv"
+MODEL = ROOT / "tb" / "mahlo_ctrl_model.sv"
+# figure, bench and the number of cases that it must run
 BENCHES = {
-    "failures": ([ROOT / "tb" / "mahlo_ctrl_model.sv", *RTL, ROOT / "tb" / "mahlo_ctrl_tb.sv"], 16),
-    "unknown_outputs": ([*RTL, ROOT / "tb" / "mahlo_ctrl_reset_tb.sv"], 64),
+    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 16),
+    "unknown_outputs": (ROOT / "tb" / "mahlo_ctrl_reset_tb.sv", 64),
 }
 
 
@@ -24,21 +25,31 @@ def run(folder, name, command):
     return done.stdout
 
 
-def bench(folder, figure, sources, cases):
+def bench(folder, name, figure, sources, cases, options=()):
     """Compile and run one bench, check that it ran every case, and return the figure that it prints."""
-    print(f"logic: compiling the {figure} bench", file=sys.stderr)
-    compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", f"{figure}.vvp", *map(str, sources)]
-    run(folder, f"{figure}.compile", compile_command)
+    print(f"logic: compiling the {name} bench", file=sys.stderr)
+    compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", *options, "-o", f"{name}.vvp",
+                       *map(str, sources)]
+    run(folder, f"{name}.compile", compile_command)
 
-    print(f"logic: running the {figure} bench", file=sys.stderr)
-    output = run(folder, figure, ["vvp", "-n", f"{figure}.vvp"])
+    print(f"logic: running the {name} bench", file=sys.stderr)
+    output = run(folder, name, ["vvp", "-n", f"{name}.vvp"])
     ran = len(re.findall(r"(?m)^case ", output))
     if ran != cases:
-        raise SystemExit(f"logic: the {figure} bench ran {ran} cases, not {cases}; see {folder / figure}.log")
+        raise SystemExit(f"logic: {name} ran {ran} cases, not {cases}; see {folder / name}.log")
     found = re.findall(rf"(?m)^{figure} = (\d+)\s*$", output)
     if len(found) != 1:
-        raise SystemExit(f"logic: the {figure} bench printed no single '{figure} = N' line; see {folder / figure}.log")
+        raise SystemExit(f"logic: {name} printed no single '{figure} = N' line; see {folder / name}.log")
     return int(found[0])
+
+
+def run_benches(folder, design, options=(), prefix=""):
+    """Run both benches on one view of the design, RTL or netlist, and return their figures."""
+    figures = {}
+    for figure, (testbench, cases) in BENCHES.items():
+        sources = [*design, MODEL, testbench] if figure == "failures" else [*design, testbench]
+        figures[prefix + figure] = bench(folder, prefix + figure, figure, sources, cases, options)
+    return figures
 
 
 def main():
@@ -46,7 +57,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run both benches before printing
-    figures = {figure: bench(folder, figure, *settings) for figure, settings in BENCHES.items()}
+    figures = run_benches(folder, [RTL])
     for figure, value in figures.items():
         print(f"{figure} = {value}")
 

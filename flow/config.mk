@@ -1,0 +1,30 @@
+# MAHLO trim decoder flow
+
+MAHLO_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = mahlo_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(MAHLO_FLOW_DIR)/../rtl/mahlo_ctrl.sv
+export SDC_FILE = $(MAHLO_FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Size the core
+# At 30% the core is too narrow for the power grid's met4 straps (PDN-0185).
+export CORE_UTILIZATION = 10
+
+# Leave the ports unbuffered
+# The outputs drive only the divider's switch gates, which the decoder's cells meet without port buffers.
+export DONT_BUFFER_PORTS = 1
+
+# Repair at the slow and fast Liberty corners
+# The kit has no slow view above 100 C, and its 1.60 V lies below the lowest VIN.
+# The fast view at 1.95 V and -40 C is the kit's nearest to 1.98 V and -20 C.
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Share the machine
+export NUM_CORES ?= 2
