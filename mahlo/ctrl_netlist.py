@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_SPICE = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DESIGN = "mahlo_ctrl"
 PORTS = ["VIN", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "ENB",
          *[f"SEL{tap}" for tap in range(8)], *[f"SELB{tap}" for tap in range(8)]]
@@ -27,6 +27,8 @@ def results_folder(work):
 
 def kit_pins():
     """Port order of every cell in the kit's SPICE."""
+    if not KIT_SPICE.is_file():
+        raise SystemExit(f"ctrl_netlist: no cell SPICE at {KIT_SPICE}; PDK_ROOT must hold sky130A")
     text = KIT_SPICE.read_text()
     return {name: pins.split() for name, pins in re.findall(r"(?im)^\.subckt\s+(\S+)[ \t]+([^\n]*)$", text)}
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FOLDERS = ["logs", "objects", "reports", "results"]
 # violations that the flow reports, by stage metrics file and key
 METRICS = [
