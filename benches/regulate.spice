@@ -8,5 +8,5 @@ xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo
 
 .tran 20n 44u
 .meas tran vout_v find v(vout) at=42u
-.meas tran iload_ma find i(vload_sense) at=42u
+.meas tran iload_a find i(vload_sense) at=42u
 .end
