@@ -147,3 +147,9 @@ In the dc bench's first form, each of the 30 points was a cold operating point a
 
 ## Amplifier LVS against the Miller capacitor's plates
 The first drawing of mahlo_ea put Cc's top plate on fm, while the schematic still read `xcc CC fm`, so LVS failed on that one device. The schematic now reads `xcc fm CC`, with the top plate on fm and the bottom plate on CC, as the layout draws it.
+
+## Decoder flow: power grid at 30% utilisation
+The first flow run of the trim decoder set CORE_UTILIZATION to 30%, and the power grid step stopped with PDN-0185, because a core of a few hundred square micrometres leaves no room for the stock grid's straps. The decoder is placed at 10% utilisation, which gives a core of 1,942 um2 and a clean grid.
+
+## Decoder netlist: fill and tap cells and the SPEF date
+The flow's final Verilog netlist leaves out the fill and tap cells, so a netlist generated from it alone would not be the routed design. mahlo/ctrl_netlist.py takes the logic cells from the final Verilog and the fill and tap cells from the final DEF. The SPEF's date line changes from run to run, so the generator reads only the nets' capacitance, and the generated netlist is the same in every run, as the rebuilt check asks.
