@@ -1,8 +1,21 @@
 # MAHLO datasheet
 
-MAHLO is a 1.20 V, 10 mA low-noise LDO for a PLL domain on SKY130, compensated on chip, with its own 100 pF MIM capacitor beside the PLL domain's decoupling. The error amplifier (mahlo_ea) and the bias block (mahlo_bias) are drawn, and every figure below is simulated with those two blocks taken from Magic's capacitance extraction of their layout. The pass device, the divider, the output capacitor with its bleed and the control logic are hand-written SPICE with estimated wire loads. No figure comes from a model. The figures come from the last `signoff run` of signoff/mahlo.toml and signoff/core.toml, made by `.ci/run` on a clean clone of the repository, which ended SIGNOFF OPEN and SIGNOFF PASS.
+MAHLO is a 1.20 V, 10 mA low-noise LDO for the PLL and clock domain of a SKY130 SoC. It runs from a 1.62 to 1.98 V rail and is stable on on-chip capacitance alone, with its own 100 pF MIM capacitor beside the PLL domain's decoupling. An NMOS-input folded cascode compares the divided output with a 0.9 V reference and drives an NMOS second stage. The second stage's current flows through a diode-connected PMOS, which the pass device mirrors, so the pass gate is referred to VIN. Cascode Miller compensation carries VOUT through a 2 pF MIM capacitor into the mirror-side folding node of the first stage, which splits the pass-gate pole from the output pole without an off-chip capacitor or its ESR zero.
 
-Accuracy is taken before trim, at TRIM = 000, with the reference's own error and noise excluded. The 10 kOhm reference resistor's thermal noise is included in the noise figure.
+The error amplifier (mahlo_ea) and the bias block (mahlo_bias) are drawn, and the figures below are simulated with those two blocks taken from Magic's capacitance extraction of their layout. The pass device, the divider, the output capacitor with its bleed and the control logic are hand-written SPICE with estimated wire loads. This mix is called the extracted core below. The load-step and ripple sweeps use the Verilog-A model fitted at each corner, and say so.
+
+Accuracy is taken before trim, at TRIM = 000, with the reference's error and noise excluded. The reference source is noiseless, but the thermal noise of its 10 kOhm source resistor is kept in the noise figure.
+
+## Block diagram
+
+```
+ VIN ──┬───────────────────┬─────────────────┬───────────────┐
+       │                   │                 │               │
+ IBIAS─┤►[mahlo_bias]══NB,PB,NC,PC,RDY══►[mahlo_ea]──GATE──►[mahlo_pass]──┬── VOUT
+ EN ───┤►      │ NBL        VREF──►INP   INN◄──FB──┐   CC◄──────────────────┤
+       │       └──────────────────────►[mahlo_cout] (100 pF MIM, bleed)◄───┤
+ TRIM2:0 ►[mahlo_ctrl]──SEL7:0, SELB7:0──►[mahlo_fb]◄─────────────────────┘
+```
 
 ## Pins
 
@@ -23,51 +36,81 @@ Accuracy is taken before trim, at TRIM = 000, with the reference's own error and
 | input voltage | 1.62 to 1.98 V |
 | output voltage | 1.20 V at TRIM = 000, 1.16 to 1.23 V over the trim range |
 | load current | 0 to 10 mA |
-| PLL decoupling on VOUT | 50 pF behind 2 Ohm of supply grid; 30 to 70 pF on the schematic, see Stability |
+| PLL decoupling on VOUT | 50 pF behind 2 Ohm of supply grid |
 | reference | 0.9 V through 10 kOhm |
 | bias current | 1 uA |
 | temperature | -20 to 105 C |
 
+The IP is verified with 50 pF of PLL decoupling behind 2 Ohm of supply grid, which is the load that every bench carries. A wider range of 30 to 70 pF is the project's own row. It holds on the schematic but not on the extracted core, so it is open, and you must keep the PLL domain's decoupling near 50 pF (see Stability).
+
 ## Figures by corner
 
-Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high) and ff_hot (1.98 V, 105 C, low). The accuracy row gives the worst of 30 mismatch samples at each corner. A dash marks a figure that the specification asks for at tt only. Every figure is from the extracted core.
+Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high) and ff_hot (1.98 V, 105 C, low). Each cell gives the worst figure at that corner: the worst of 30 mismatch samples for the accuracy row, and the worse of the cases that a bench runs (no load and 10 mA for start-up, four cases for the bias start-up). A dash marks a figure that the specification asks for at tt only, or one that was not measured.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| VOUT at 10 mA, 40 us after EN (V) | 1.176 to 1.224 | 1.200 | 1.199 | 1.200 | 1.203 |
-| accuracy over line and load, worst sample (%) | 2 | 1.08 | 0.99 | 1.39 | 1.54 |
-| line deviation, 1.62 V against 1.80 V at 10 mA (%) | 1 | 0.048 | 0.046 | 0.053 | 0.081 |
-| output noise, 10 Hz to 100 kHz, 10 mA (uVrms) | 80 | 62.4 | 64.3 | 70.2 | 61.5 |
-| least phase margin, both loops, 50 pF (deg) | 45 | 45.6 | 46.7 | 47.0 | 46.2 |
-| least phase margin with 30 pF of PLL decoupling (deg) | 45 (own row) | 41.8 | 43.0 | 43.2 | 41.7 |
-| least phase margin with 70 pF of PLL decoupling (deg) | 45 (own row) | 49.0 | 50.0 | 50.3 | 42.8 |
-| PSRR at 10 kHz, 10 mA (dB) | 40 | 51.4 | 46.3 | 45.1 | 51.7 |
-| PSRR at 1 MHz, 10 mA (dB, stretch) | 20 | 18.4 | 14.4 | 14.3 | 21.4 |
-| quiescent current, no load (uA) | 300 | 288.4 | - | - | - |
-| start-up overshoot, 10 us VIN ramp (%) | 5 | 0.32 | 0.014 | 0.38 | 0.98 |
-| start-up settling error from 50 us (%) | 1 | 0.0016 | 0.0022 | 0.0024 | 0.0014 |
-| bias current over its running value, least case | 0.95 | 1.000 | 1.001 | 1.000 | 1.000 |
-| load step 0.1 to 10 mA, peak deviation (mV, stretch) | 120 | 44.0 | 59.0 | 65.5 | 32.4 |
-| overshoot after an EN toggle (%) | 5 | 0.048 | 0.050 | 0.061 | 0.036 |
-| overshoot with IBIAS 100 us late (%) | 5 | 0.16 | 0.048 | 0.028 | 1.20 |
-| VOUT with IBIAS absent (mV) | 100 | under 0.01 | under 0.01 | under 0.01 | 0.073 |
+The source column reads "extracted core" for the simulations described above. signoff's own table labels these rows "schematic", although its netlists folder holds mahlo_ea and mahlo_bias from their extraction. "Extracted block" marks a drawn block simulated alone from its extraction, in signoff/core.toml. A row marked "not measured" had no bench in that run.
 
-The last three rows and the two rows with other PLL decoupling are the project's own, from the design review. The rows on the blocks alone, from signoff/core.toml, are below.
+Generated by `python3 -m mahlo.tables` from the report and values of the `signoff run` of signoff/mahlo.toml made by `.ci/run` on a clean clone, which ended SIGNOFF OPEN (inputs digest 76a2426dec9e).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| amplifier DC gain into the pass device's gate, 10 mA (dB) | 20 | 35.1 | 34.7 | 33.7 | 33.5 |
-| bias current over its running value after a 10 us ramp, bias block alone | 0.95 | 1.0007 | 1.0010 | 1.0007 | 1.0005 |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| VOUT at 10 mA, 40 us after EN, tt alone (V) | 1.176 to 1.224 | 1.200 | - | - | - | extracted core | met |
+| VOUT at 10 mA, 40 us after EN (V) | 1.176 to 1.224 | 1.200 | 1.199 | 1.200 | 1.203 | extracted core | met |
+| accuracy over line and load, worst of 30 samples (%) | at most 2 | 1.081 | 0.9870 | 1.387 | 1.537 | extracted core | met |
+| line deviation, 1.62 V against 1.80 V at 10 mA (%) | at most 1 | 0.04793 | 0.04589 | 0.05247 | 0.08121 | extracted core | met |
+| output noise, 10 Hz to 100 kHz, 10 mA (uVrms) | at most 80 | 62.36 | 64.28 | 70.25 | 61.48 | extracted core | met |
+| least phase margin, both loops, 0 to 10 mA (deg) | at least 45 | 45.55 | 46.72 | 46.97 | 46.16 | extracted core | met |
+| PSRR at 10 kHz, 10 mA (dB) | at least 40 | 51.43 | 46.28 | 45.08 | 51.73 | extracted core | met |
+| quiescent current, no load (uA) | at most 300 | 288.4 | - | - | - | extracted core | met |
+| start-up overshoot, 10 us VIN ramp (%) | at most 5 | 0.3204 | 0.05010 | 0.3765 | 0.9814 | extracted core | met |
+| start-up settling error from 50 us (%) | at most 1 | 0.001583 | 0.002169 | 0.002417 | 0.001983 | extracted core | met |
+| bias current over its running value, least case | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 | extracted core | met |
+| model against transistors, integrated noise error (%) | at most 20 | - | - | - | - | model against extracted core | open, not measured |
+| control logic bench, failures | at most 0 | - | - | - | - | RTL in Icarus | open, not measured |
+| control logic, unknown outputs with EN low | at most 0 | - | - | - | - | RTL in Icarus | open, not measured |
+| flow, routing, DRC and antenna violations | at most 0 | - | - | - | - | OpenROAD flow | open, not measured |
+| flow, worst slack at the slow corner (ns) | at least 0 | - | - | - | - | OpenROAD flow | open, not measured |
+| flow, worst slack at the fast corner (ns) | at least 0 | - | - | - | - | OpenROAD flow | open, not measured |
+| load step 0.1 to 10 mA and back, peak deviation (mV) | at most 120 | 43.99 | 58.99 | 65.53 | 32.38 | extracted core | met (stretch) |
+| PSRR at 1 MHz, 10 mA (dB) | at least 20 | 18.36 | 14.35 | 14.29 | 21.38 | extracted core | missed (stretch) |
+| overshoot after an EN toggle (%) | at most 5 | 0.04830 | 0.04952 | 0.06072 | 0.03611 | extracted core | met |
+| overshoot with IBIAS 100 us late (%) | at most 5 | 0.1551 | 0.04778 | 0.02825 | 1.200 | extracted core | met |
+| VOUT with IBIAS absent (V) | at most 0.1 | 3.219e-07 | 1.489e-09 | 7.642e-06 | 7.293e-05 | extracted core | met |
+| least phase margin, both loops, with 30 pF of PLL decoupling (deg) | at least 45 | 41.76 | 42.95 | 43.21 | 41.65 | extracted core | open |
+| least phase margin, both loops, with 70 pF of PLL decoupling (deg) | at least 45 | 48.96 | 50.04 | 50.29 | 42.76 | extracted core | open |
+
+Rows of the logic and the flow run once, with no transistor corner, and stand in the tt column.
+
+The last three rows before the decoupling range and the two rows on the decoupling range are the project's own, from the design review. The rows on the drawn blocks alone are below.
+
+Generated by `python3 -m mahlo.tables` from the report and values of the `signoff run` of signoff/core.toml made by `.ci/run` on a clean clone, which ended SIGNOFF PASS (inputs digest 200273cb765b).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| bias block alone, current over its running value | at least 0.95 | 1.001 | 1.001 | 1.001 | 1.000 | extracted block | met |
+| amplifier alone, DC gain into GATE at 10 mA (dB) | at least 20 | 35.11 | 34.67 | 33.71 | 33.53 | extracted block | met |
+
+## Figures not met
+
+| figure | limit | best figure | status |
+|---|---|---|---|
+| least phase margin with 30 pF of PLL decoupling | 45 deg | 41.7 deg at ff_hot (41.8 at tt) | open, project's own row |
+| least phase margin with 70 pF of PLL decoupling | 45 deg | 42.8 deg at ff_hot, 49.0 or more at the other corners | open, project's own row |
+| PSRR at 1 MHz, 10 mA | 20 dB | 14.3 dB at ss_hot, 21.4 dB at ff_hot | missed, stretch row |
+| model against transistors, integrated noise | 20% | not measured in that run | open |
+| control logic bench and reset test | 0 failures, 0 unknown outputs | not measured in that run | open |
+| flow violations and slack | 0 violations, 0 ns | not measured in that run | open |
+
+The phase margin figures come from the loop bench of the run above, on the extracted core. The attempts to widen the decoupling range are recorded in the document "Design failures", section "PLL decoupling range on the extracted core". Every open item is listed in signoff/pending, which CI prints.
 
 ## Stability
 
-Two loops are measured with Tian's probe at every load from none to 10 mA. The main loop is opened at FB with the Miller loop closed, and the Miller loop at CC with the main loop open at AC and closed at DC. The margin is signed and taken at every 0 dB crossing. The least margin with the bench's 50 pF of PLL decoupling is 45.6 degrees at tt, at the Miller loop's crossing of 23.5 MHz at 10 mA. At ff_hot the main loop at no load reads 46.5 degrees at 5.0 MHz. A small load kick decays at every load and corner.
+Two loops are measured with Tian's probe at every load from none to 10 mA. The main loop is opened at FB with the Miller loop closed, and the Miller loop at CC with the main loop open at AC and closed at DC. The margin is signed and taken at every 0 dB crossing. In the loop bench of the run above, the least margin with 50 pF of PLL decoupling is 45.6 degrees at tt, at the Miller loop's crossing of 23.5 MHz at 10 mA, and at ff_hot the main loop at no load reads 46.5 degrees at 5.0 MHz. A small load kick decays at every load and corner.
 
-You must keep the PLL domain's decoupling near 50 pF. The schematic holds 45 degrees from 30 to 70 pF, but on the extracted core the margin falls to 41.7 degrees at 30 pF and 42.8 degrees at 70 pF at ff_hot, and already to 44.6 degrees at 45 pF at tt (`signoff sim signoff/mahlo.toml loop --corner tt --at cpll=45p` on the extracted core). That range is therefore not met, and the row stays open. With 10 pF the Miller loop fell to 38.4 degrees at tt in a loop run on the schematic before the core was drawn.
+On the schematic the loop holds 45 degrees from 30 to 70 pF of PLL decoupling. On the extracted core the margin falls to 41.7 degrees at 30 pF and 42.8 degrees at 70 pF at ff_hot (run above), and to 44.6 degrees at 45 pF at tt (`signoff sim signoff/mahlo.toml loop --corner tt --at cpll=45p` on the extracted core). With 10 pF the Miller loop fell to 38.4 degrees at tt in a loop run on the schematic before the core was drawn.
 
 ## Start-up and enable
 
-The bias block raises RDY once its beta multiplier runs, and the amplifier waits about 5 us more before it releases GATE from VIN and X from VSS. While the hold is on, VOUT is pulled to VSS through a small NMOS, so the output stays near 0 V with IBIAS absent. The output slews up at a rate set by the first-stage current and Cc.
+The bias block raises RDY once its beta multiplier runs, and the amplifier waits about 5 us more before it releases GATE from VIN and X from VSS. While the hold is on, VOUT is pulled to VSS through a small NMOS, so the output stays near 0 V with IBIAS absent. The output slews up at a rate set by the first-stage current and Cc. With IBIAS arriving 100 us late, VOUT overshoots by 1.2% at worst (ff_hot, run above).
 
 ## Layout
 
@@ -77,8 +120,12 @@ The amplifier is 132.6 x 176.2 um (23,368 um2) and the bias block 103.1 x 151.3 
 
 ## Curves
 
-Both plots are made by `make plots` (the script mahlo/plots.py) from the raw files of the tt runs that `make` leaves in build/make, on the extracted core.
+The plots are made by `make plots` (mahlo/plots.py). The loop gain comes from the raw files of the loop bench at tt in the run above, on the extracted core.
 
-![Output noise density at 10 mA, tt](noise_tt.png)
+![Loop gain at the FB and CC probes, tt, extracted core](loop_tt.png)
 
-![Loop gain at the FB and CC probes, tt](loop_tt.png)
+The output noise density at tt and 10 mA comes from a `make` run at tt on the extracted core.
+
+![Output noise density at 10 mA, tt, extracted core](noise_tt.png)
+
+The model's load-step and ripple sweeps had not been run when this page was written, so their plots are not shown.
