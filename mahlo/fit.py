@@ -337,6 +337,31 @@ def fit_ekv(v, current, conductance, label):
     return k, vt, slope, theta
 
 
+def x_conductance(u, g_out, g_floor, v_floor):
+    """Conductance at X, u volts from its reference: a constant, and a rise toward the mirror's floor."""
+    return g_out + g_floor * numpy.exp(-numpy.asarray(u) / v_floor)
+
+
+def fit_x_conductance(u, conductance):
+    """Fit the X conductance law to X's conductance at a few loads, from several starting slopes."""
+    u, conductance = numpy.asarray(u, dtype=float), numpy.asarray(conductance, dtype=float)
+
+    def residual(q):
+        return numpy.log(x_conductance(u, *numpy.exp(q)) / conductance)
+
+    best = None
+    for v_floor in (0.02, 0.05, 0.1, 0.2, 0.5):
+        start = numpy.log([conductance.min() / 2, conductance.max() / 10, v_floor])
+        q = levenberg_marquardt(residual, start)
+        cost = float(residual(q) @ residual(q))
+        if best is None or cost < best[0]:
+            best = (cost, q)
+    g_out, g_floor, v_floor = numpy.exp(best[1])
+    log(f"X conductance: {g_out * 1e9:.1f} nS, and {g_floor * 1e9:.1f} nS at the reference rising by e every "
+        f"{v_floor * 1e3:.1f} mV down, worst error {100 * numpy.abs(residual(best[1])).max():.1f}% over {u.size} loads")
+    return float(g_out), float(g_floor), float(v_floor)
+
+
 def fit_noise(freq, density, band=NOISE_BAND):
     """Fit a white floor plus a flicker term K / f^a to a noise density in V/sqrt(Hz).
 
@@ -502,13 +527,15 @@ def write_card(path, card, comments):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def fit_ac(folder, conductances, fixed, load_admittance):
-    """Fit the capacitances, the mirror gain, the supply terms and X's conductance at every load to the AC runs.
+def fit_ac(folder, conductances, fixed, load_admittance, x_offsets):
+    """Fit the capacitances, the mirror gain, the supply terms and X's conductance to the AC runs.
 
-    fixed holds the pass device's own gate-drain and drain-body capacitances, which the fit keeps.
-    The fit runs in three stages, so that it starts each from values near the answer: the runs from
-    VREF alone with the amplifier's own terms, the runs from VIN alone with the supply terms, and
-    both together with every term.
+    fixed holds the pass device's own gate-drain and drain-body capacitances, which the fit keeps,
+    and x_offsets X's voltage at each load less its value at the reference load. The fit runs in
+    stages, so that each starts near its answer: the runs from VREF with the amplifier's own terms,
+    the runs from VIN with the supply terms, both together with every term, each of these with X's
+    conductance and supply current free at every load, and last both together with those two
+    following the model's laws in X's voltage.
     """
     runs = {}
     for load in LOADS:
@@ -518,23 +545,34 @@ def fit_ac(folder, conductances, fixed, load_admittance):
         runs[load] = {"freq": freq[inside], "ref": {key: value[inside] for key, value in ref.items()},
                       "vin": {key: value[inside] for key, value in vin.items()}}
 
-    # parameters with their starting values and scales: a positive one is fitted as its log
+    # parameters with their starting values: a positive one is fitted as its log, a signed one scaled
     values = dict(CAPACITORS, mirror_gain=1.0, **SIGNED_START, **fixed)
     for load in LOADS:
         ref = runs[load]["ref"]
         gain = abs(ref["x"][0] / (ref["vref"][0] - ref["fb"][0]))
         values[f"g_x {load}"] = conductances[load]["gm1"] / gain
         values[f"g_supply {load}"] = 0.0
-    signed = set(SIGNED_START) | {f"g_supply {load}" for load in LOADS}
-    supply = {"c_fm_supply", "c_x_supply", "c_gate_source", "c_gate"} | signed
-    amplifier = set(CAPACITORS) - supply | {"mirror_gain"} | {f"g_x {load}" for load in LOADS}
+    laws = {"g_x_out", "g_x_floor", "v_x_floor", "g_supply", "g_supply_slope", "g_supply_curvature"}
+    signed = set(SIGNED_START) | {f"g_supply {load}" for load in LOADS} | {name for name in laws if "supply" in name}
+    supply = {"c_fm_supply", "c_x_supply", "c_gate_source", "c_gate"} | set(SIGNED_START)
+    amplifier = set(CAPACITORS) - supply | {"mirror_gain"}
+    per_load = {f"g_x {load}" for load in LOADS} | {f"g_supply {load}" for load in LOADS}
     nodes = {"ref": ("vout", "x", "gate", "fm", "dm"), "vin": ("vout", "gate", "vsg", "fm", "dm")}
+
+    def at_load(current, load):
+        """X's conductance and supply current at one load, from the laws once they are fitted."""
+        if "g_x_out" not in current:
+            return current[f"g_x {load}"], current[f"g_supply {load}"]
+        u = x_offsets[load]
+        return (float(x_conductance(u, current["g_x_out"], current["g_x_floor"], current["v_x_floor"])),
+                current["g_supply"] + current["g_supply_slope"] * u + current["g_supply_curvature"] * u * u)
 
     def residual(current, kinds):
         parts = []
         for load in LOADS:
             run = runs[load]
-            conductance = dict(conductances[load], g_x=current[f"g_x {load}"], g_supply=current[f"g_supply {load}"])
+            g_x, g_supply = at_load(current, load)
+            conductance = dict(conductances[load], g_x=g_x, g_supply=g_supply)
             for kind in kinds:
                 measured = run[kind]
                 excitation = {"vd": measured["vref"] - measured["fb"], "vin": measured["vin"],
@@ -544,9 +582,10 @@ def fit_ac(folder, conductances, fixed, load_admittance):
                 # compare the pass device's Vsg too, a small difference that sets the supply rejection
                 model["vsg"] = measured["vin"] - model["gate"]
                 measured = dict(measured, vsg=measured["vin"] - measured["gate"])
+                # take the error relative to the measured phasor, which has no jump at 180 degrees
                 for node in nodes[kind]:
-                    ratio = model[node] / measured[node]
-                    parts += [numpy.log(numpy.abs(ratio)), numpy.angle(ratio)]
+                    error = model[node] / measured[node] - 1
+                    parts += [error.real, error.imag]
         return numpy.concatenate(parts)
 
     def stage(free, kinds):
@@ -563,15 +602,30 @@ def fit_ac(folder, conductances, fixed, load_admittance):
         values.update(unpack(q))
         error = residual(values, kinds)
         log(f"AC fit from {' and '.join(kinds).replace('ref', 'VREF').replace('vin', 'VIN')}, {len(free)} terms: "
-            f"rms error {100 * math.sqrt(numpy.mean(error ** 2)):.1f}% (magnitude and radians), "
-            f"worst {numpy.abs(error).max():.3f}")
+            f"rms error {100 * math.sqrt(numpy.mean(error ** 2)):.1f}%, worst {100 * numpy.abs(error).max():.0f}%")
         return error
 
-    stage(amplifier, ("ref",))
-    stage(supply, ("vin",))
-    error = stage(amplifier | supply, ("ref", "vin"))
+    stage(amplifier | {f"g_x {load}" for load in LOADS}, ("ref",))
+
+    # start the supply currents from the lowest frequency: all that enters fm flows through the mirror
+    # diode, and X's conductance carries what reaches X
+    common = [conductances[load]["gm_mirror"] * (runs[load]["vin"]["dm"][0] / runs[load]["vin"]["vin"][0]).real
+              for load in LOADS]
+    values["g_common"] = float(numpy.median(common))
+    for load in LOADS:
+        rise = (runs[load]["vin"]["x"][0] / runs[load]["vin"]["vin"][0]).real
+        values[f"g_supply {load}"] = values[f"g_x {load}"] * rise - (1 - values["mirror_gain"]) * values["g_common"]
+    stage(supply | {f"g_supply {load}" for load in LOADS}, ("vin",))
+    stage(amplifier | supply | per_load, ("ref", "vin"))
+
+    # start the laws from the values at each load, then fit them with every other term
+    u = numpy.array([x_offsets[load] for load in LOADS])
+    values.update(zip(("g_x_out", "g_x_floor", "v_x_floor"),
+                      fit_x_conductance(u, numpy.array([values[f"g_x {load}"] for load in LOADS]))))
+    curvature, slope, level = numpy.polyfit(u, [values[f"g_supply {load}"] for load in LOADS], 2)
+    values.update(g_supply=level, g_supply_slope=slope, g_supply_curvature=curvature)
+    error = stage(amplifier | supply | laws, ("ref", "vin"))
     values["rms_error"] = math.sqrt(numpy.mean(error ** 2))
-    log(f"AC fit over {len(LOADS)} loads from {AC_BAND[0]:g} to {AC_BAND[1]:g} Hz done")
     return values
 
 
@@ -613,21 +667,10 @@ def fit_card(folder, found, temperature):
 
     fixed = {"c_gate_drain": reference.device("pass", "cgdo") + reference.device("pass", "cgd"),
              "c_drain_body": reference.device("pass", "capbd")}
-    ac = fit_ac(folder, conductances, fixed, load_admittance)
-
-    # X's output conductance as an exponential of its voltage
-    x_volts = numpy.array([points[load].node("x") for load in LOADS])
     x_reference = reference.node("x")
-    slope, intercept = numpy.polyfit(x_volts - x_reference, numpy.log([ac[f"g_x {load}"] for load in LOADS]), 1)
-    log(f"X: {x_volts.min():.3f} to {x_volts.max():.3f} V, output conductance "
-        f"{math.exp(intercept) * 1e9:.1f} nS at {x_reference:.3f} V, rising {slope:.2f} per volt in log")
-
-    # supply current into X alone, against X's voltage
-    supply = numpy.array([ac[f"g_supply {load}"] for load in LOADS])
-    supply_slope, supply_reference = numpy.polyfit(x_volts - x_reference, supply, 1)
-    log(f"supply into X: {supply_reference * 1e9:.1f} nA/V at {x_reference:.3f} V, "
-        f"{supply_slope * 1e9:.1f} nA/V per volt of X, worst error "
-        f"{numpy.abs(supply_reference + supply_slope * (x_volts - x_reference) - supply).max() * 1e9:.1f} nA/V")
+    x_offsets = {load: points[load].node("x") - x_reference for load in LOADS}
+    ac = fit_ac(folder, conductances, fixed, load_admittance, x_offsets)
+    log(f"X: {min(x_offsets.values()) + x_reference:.3f} to {max(x_offsets.values()) + x_reference:.3f} V over the loads")
 
     # second stage: its drain's effect taken out as a share of its current, and its source resistor in
     r_stage2 = conductances[REFERENCE_LOAD]["r_stage2"]
@@ -679,7 +722,8 @@ def fit_card(folder, found, temperature):
         "c_feedback": reference.device("input_out", "cgg"),
         "gm1": conductances[REFERENCE_LOAD]["gm1"], "i_tail": reference.device("tail", "id"),
         "v_offset": reference.node("vref") - reference.node("fb"),
-        "x_reference": x_reference, "g_x_reference": math.exp(intercept), "g_x_slope": slope,
+        "x_reference": x_reference,
+        "g_x_out": ac["g_x_out"], "g_x_floor": ac["g_x_floor"], "v_x_floor": ac["v_x_floor"],
         "x_low": reference.node("sm") + reference.device("mirror_out", "vdsat"),
         "x_high_drop": reference.node("vin") - reference.node("fo") + reference.device("cascode_out", "vdsat"),
         "gm_cascode": conductances[REFERENCE_LOAD]["gm_cascode"],
@@ -696,8 +740,8 @@ def fit_card(folder, found, temperature):
         "k_pass": k_pass, "vt_pass": vt_pass, "slope_pass": slope_pass, "theta_pass": theta_pass,
         "gds_pass_reference": math.exp(level), "i_pass_reference": i_pass_reference,
         "gds_pass_exponent": exponent, "vsd_pass": vsd_pass,
-        "vin_reference": reference.node("vin"), "g_supply": supply_reference,
-        "g_supply_slope": supply_slope, "g_common": ac["g_common"], "i_bleed": float(bleed.mean()),
+        "vin_reference": reference.node("vin"), "g_supply": ac["g_supply"], "g_supply_slope": ac["g_supply_slope"],
+        "g_supply_curvature": ac["g_supply_curvature"], "g_common": ac["g_common"], "i_bleed": float(bleed.mean()),
         "noise_white": white, "noise_flicker": flicker, "flicker_exponent": exponent_flicker,
         "noise_divider": divider["noise_divider"],
     }

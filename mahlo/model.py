@@ -110,16 +110,16 @@ def results(folder, name):
     points = fit.read_points(text)
     if set(points) != set(PSRR_LOADS):
         raise SystemExit(f"model: the {name} deck reported loads {sorted(points)}, expected {list(PSRR_LOADS)}")
-    spectrum = raw.plot(folder / name / "noise.raw", "Noise Spectral Density")
-    freq = spectrum.vectors["frequency"].real
-    density = spectrum.vector("onoise_spectrum").real
-    rms = measure.integrate_noise(freq, density, *NOISE_BAND)
     figures = {}
     for load in PSRR_LOADS:
         for key in ("v(vout)", "rejection_db"):
             if key not in points[load]:
                 raise SystemExit(f"model: the {name} deck printed no {key} at {load}")
             figures[f"{key} {load}"] = points[load][key]
+    spectrum = raw.plot(folder / name / "noise.raw", "Noise Spectral Density")
+    freq = spectrum.vectors["frequency"].real
+    density = spectrum.vector("onoise_spectrum").real
+    rms = measure.integrate_noise(freq, density, *NOISE_BAND)
     return freq, density, rms, figures
 
 
@@ -171,15 +171,15 @@ def main():
                   header="frequency_hz,model_v_per_rthz,transistors_v_per_rthz", comments="")
     log(f"card and noise densities in {keep.relative_to(ROOT)}")
 
-    # compare
-    corner_hz = fit.flicker_corner(card["noise_white"], card["noise_flicker"], card["flicker_exponent"])
-
     # bound the flicker corner where the fitted noise would reach the specification's limit at VOUT
+    corner_hz = fit.flicker_corner(card["noise_white"], card["noise_flicker"], card["flicker_exponent"])
     reference = 4 * fit.BOLTZMANN * (temperature + fit.CELSIUS) * fit.R_REFERENCE
     corner_limit_hz = fit.flicker_corner_limit(card["noise_white"], card["flicker_exponent"],
                                                card["noise_divider"] + reference, card["beta"], noise_limit())
     log(f"flicker corner {corner_hz / 1e3:.1f} kHz, {corner_limit_hz / 1e3:.1f} kHz would reach "
         f"{noise_limit() * 1e6:g} uVrms at VOUT")
+
+    # compare the model with the transistors
     for load in PSRR_LOADS:
         log(f"at {load}: VOUT {model_figures[f'v(vout) {load}']:.4f} V against "
             f"{transistor_figures[f'v(vout) {load}']:.4f} V, rejection at {PSRR_FREQUENCY / 1e3:g} kHz "
@@ -190,7 +190,7 @@ def main():
     print(f"flicker_corner_hz = {corner_hz:.1f}")
     print(f"flicker_exponent = {card['flicker_exponent']:.4f}")
     print(f"flicker_corner_limit_hz = {corner_limit_hz:.1f}")
-    print(f"flicker_budget_ratio = {corner_hz / corner_limit_hz:.4f}")
+    print(f"flicker_corner_ratio = {corner_hz / corner_limit_hz:.4f}")
     print(f"white_noise_nv = {math.sqrt(card['noise_white']) * 1e9:.3f}")
     print(f"ac_fit_error_pct = {ac_error * 100:.2f}")
     for load in PSRR_LOADS:

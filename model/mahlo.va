@@ -35,8 +35,9 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
     parameter real i_tail = 5e-6 from (0:inf);
     parameter real v_offset = 0.0;
     parameter real x_reference = 0.6;
-    parameter real g_x_reference = 20e-9 from (0:inf);
-    parameter real g_x_slope = 0.0;
+    parameter real g_x_out = 0.5e-6 from (0:inf);
+    parameter real g_x_floor = 0.0 from [0:inf);
+    parameter real v_x_floor = 0.1 from (0:inf);
     parameter real c_x = 1.7e-12 from [0:inf);
     parameter real c_x_gate = 0.1e-12 from [0:inf);
     parameter real c_x_source = 0.5e-12 from [0:inf);
@@ -90,6 +91,7 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
     parameter real vin_reference = 1.8;
     parameter real g_supply = 0.0;
     parameter real g_supply_slope = 0.0;
+    parameter real g_supply_curvature = 0.0;
     parameter real g_common = 0.0;
     parameter real c_fm_supply = 0.0 from [0:inf);
     parameter real c_x_supply = 0.0 from [0:inf);
@@ -108,7 +110,7 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
     parameter real g_clamp = 1e-4 from (0:inf);
     parameter real v_clamp = 0.005 from (0:inf);
 
-    real vd, i_half, i_cascode_change, v_supply, g_x, i_x, i_stage2, i_channel, g_drain;
+    real vd, i_half, i_cascode_change, v_supply, u_x, i_x, i_stage2, i_channel, g_drain;
 
     analog function real softplus;
         input z;
@@ -153,19 +155,16 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
         I(VOUT, fm) <+ cc * ddt(V(VOUT, fm));
         I(dm, VSS) <+ -i_cascode_change + gm_mirror * V(dm, VSS) + c_dm * ddt(V(dm, VSS));
 
-        // X: mirror output, output-side cascode, output conductance that follows X
-        g_x = g_x_reference * limexp(g_x_slope * (V(x, VSS) - x_reference));
-        if (abs(g_x_slope) > 1e-6)
-            i_x = (g_x - g_x_reference) / g_x_slope;
-        else
-            i_x = g_x_reference * (V(x, VSS) - x_reference);
+        // X: mirror output, output-side cascode, and an output conductance that rises toward the mirror's floor
+        u_x = V(x, VSS) - x_reference;
+        i_x = g_x_out * u_x + g_x_floor * v_x_floor * (1.0 - limexp(-u_x / v_x_floor));
         I(x, VSS) <+ mirror_gain * gm_mirror * V(dm, VSS) - i_half + i_x + c_x * ddt(V(x, VSS));
         I(x, gate) <+ c_x_gate * ddt(V(x, gate));
         I(x, s2) <+ c_x_source * ddt(V(x, s2));
 
         // supply current into both folding nodes, and what of it reaches X alone
         I(VIN, fm) <+ g_common * v_supply + c_fm_supply * ddt(V(VIN, fm));
-        I(VIN, x) <+ (g_common + g_supply + g_supply_slope * (V(x, VSS) - x_reference)) * v_supply;
+        I(VIN, x) <+ (g_common + g_supply + g_supply_slope * u_x + g_supply_curvature * u_x * u_x) * v_supply;
         I(VIN, x) <+ c_x_supply * ddt(V(VIN, x));
 
         // clamp X between the mirror's floor and the output cascode's ceiling below VIN
