@@ -39,8 +39,9 @@ def noise_plot(args):
     path = args.model / "tt" / "noise_density.csv"
     try:
         rows = list(csv.DictReader(path.read_text().splitlines()))
-        freq = numpy.array([float(row["frequency"]) for row in rows])
-        curves = {name: numpy.array([float(row[name]) for row in rows]) for name in ("transistors", "model")}
+        freq = numpy.array([float(row["frequency_hz"]) for row in rows])
+        curves = {name: numpy.array([float(row[f"{name}_v_per_rthz"]) for row in rows])
+                  for name in ("transistors", "model")}
     except OSError:
         raise ValueError(f"{path} is missing; make fit writes it") from None
     except (KeyError, ValueError) as error:
@@ -114,9 +115,10 @@ def loadstep_plot(args):
         t_back = sweeps.T_STEP + t_edge + sweeps.T_DWELL
         before = sweeps.level(time, vout, sweeps.T_STEP - sweeps.LEVEL_WINDOW, sweeps.T_STEP)
         label = sweeps.with_unit(edge, "s")
+        # Plot against log time from the edge start, so that the 10 ns and 10 us responses both show
         for axes, start in ((rise, sweeps.T_STEP), (fall, t_back)):
-            shown = (time >= start - 1e-6) & (time <= start + 15e-6)
-            axes.plot((time[shown] - start) * 1e6, (vout[shown] - before) * 1e3, linewidth=1, label=label)
+            shown = (time >= start + 1e-9) & (time <= start + 20e-6)
+            axes.semilogx((time[shown] - start) * 1e6, (vout[shown] - before) * 1e3, linewidth=1, label=label)
     rise.set_title("10 uA to 10 mA", fontsize=8)
     fall.set_title("10 mA to 10 uA", fontsize=8)
     rise.set_ylabel("VOUT change (mV)", fontsize=8)

@@ -15,7 +15,6 @@ from mahlo import raw, tables
 
 CONFIGURATION = "signoff/mahlo.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-COMPARED_CORNERS = ("tt", "ss_hot")
 DOCUMENT = Path("doc/sweeps.md")
 
 # Timing of the load-step deck, which the windows below must follow
@@ -25,6 +24,7 @@ T_DWELL = 40e-6
 SETTLE_BAND = 1.2e-3
 LEVEL_WINDOW = 5e-6
 BENCH_CASE = {"t_step": 20e-6, "t_back": 40e-6, "t_end": 60e-6}
+BENCH_EDGES = ("1u", "10n")
 
 LOADS = ("0", "10m")
 RIPPLE_POINTS = {"psrr_10_db": 10.0, "psrr_10k_db": 10e3, "psrr_1m_db": 1e6}
@@ -146,10 +146,11 @@ def loadstep_figures(folder):
               f"overshoot {figures[edge]['overshoot_mv']:.2f} mV", file=sys.stderr)
 
     # Measure the bench's case as the loadstep bench does
-    time, vout, _ = transient(folder, "loadsteps_bench")
-    before = level(time, vout, BENCH_CASE["t_step"] - LEVEL_WINDOW, BENCH_CASE["t_step"])
-    _, span = window(time, vout, BENCH_CASE["t_step"], BENCH_CASE["t_end"])
-    figures["bench"] = {"peak_dev_mv": max(before - span.min(), span.max() - before) * 1e3}
+    for edge in BENCH_EDGES:
+        time, vout, _ = transient(folder, f"loadsteps_bench_{edge}")
+        before = level(time, vout, BENCH_CASE["t_step"] - LEVEL_WINDOW, BENCH_CASE["t_step"])
+        _, span = window(time, vout, BENCH_CASE["t_step"], BENCH_CASE["t_end"])
+        figures[f"bench_{edge}"] = {"peak_dev_mv": max(before - span.min(), span.max() - before) * 1e3}
     return figures
 
 
@@ -225,20 +226,34 @@ def run(sweep, corner_name, build):
 
 # Transistor points from signoff sim runs
 
-def transistor_points(build):
-    """Figures of the loadstep and psrr benches at the compared corners, by (row, corner)."""
-    points, missing = {}, []
-    for bench in ("loadstep", "psrr"):
-        for corner in COMPARED_CORNERS:
-            path = build / "sweeps" / "transistors" / f"{bench}_{corner}" / "spec" / "values.csv"
-            try:
-                for entry in csv.DictReader(path.read_text().splitlines()):
-                    points[entry["row"], entry["where"]] = float(entry["value"])
-            except OSError:
-                missing.append(f"the {bench} bench at {corner} left no figures in {path}")
-            except (KeyError, ValueError) as error:
-                missing.append(f"the {bench} bench at {corner} left unreadable figures in {path} ({error})")
-    return points, missing
+# label, corner, model figure (sweep, case, key), transistor figure (run folder, row)
+COMPARISONS = (
+    ("load step peak deviation, 1 us edges (mV)", "tt", ("loadsteps", "bench_1u", "peak_dev_mv"),
+     ("loadstep_tt", "load_step")),
+    ("load step peak deviation, 1 us edges (mV)", "ss_hot", ("loadsteps", "bench_1u", "peak_dev_mv"),
+     ("loadstep_ss_hot", "load_step")),
+    ("load step peak deviation, 10 ns edges (mV)", "tt", ("loadsteps", "bench_10n", "peak_dev_mv"),
+     ("loadstep_tt_10n", "load_step")),
+    ("PSRR at 10 kHz, 10 mA (dB)", "tt", ("ripple", "10m", "psrr_10k_db"), ("psrr_tt", "psrr_10k")),
+    ("PSRR at 10 kHz, 10 mA (dB)", "ss_hot", ("ripple", "10m", "psrr_10k_db"), ("psrr_ss_hot", "psrr_10k")),
+    ("PSRR at 1 MHz, 10 mA (dB)", "tt", ("ripple", "10m", "psrr_1m_db"), ("psrr_tt", "psrr_1m")),
+    ("PSRR at 1 MHz, 10 mA (dB)", "ss_hot", ("ripple", "10m", "psrr_1m_db"), ("psrr_ss_hot", "psrr_1m")),
+)
+
+
+def transistor_value(build, run, row):
+    """A row's figure from one signoff sim run of one bench at one corner."""
+    path = build / "sweeps" / "transistors" / run / "spec" / "values.csv"
+    try:
+        found = [float(entry["value"]) for entry in csv.DictReader(path.read_text().splitlines())
+                 if entry["row"] == row]
+    except OSError:
+        raise SweepError(f"{path} is missing, so the transistor run {run} was not made") from None
+    except (KeyError, ValueError) as error:
+        raise SweepError(f"{path} is garbled ({error})") from None
+    if len(found) != 1:
+        raise SweepError(f"{path} holds {len(found)} figures of {row}, not one")
+    return found[0]
 
 
 # Report
@@ -274,9 +289,8 @@ def limits():
 
 def report(build):
     records = read_records(build)
-    points, missing = transistor_points(build)
     step_limit, psrr_1m_limit, psrr_10k_limit = limits()
-    failures = list(missing)
+    failures = []
     lines = [
         "# MAHLO model sweeps",
         "",
@@ -347,37 +361,38 @@ def report(build):
     lines += [
         "## Model against transistors",
         "",
-        "The model repeats the loadstep bench (0.1 to 10 mA at 20 us and back at 40 us, 1 us edges) and "
-        "the psrr bench at 10 mA. The transistor figures come from `signoff sim signoff/mahlo.toml loadstep` "
-        "and `psrr` at each corner, with mahlo_ea and mahlo_bias from their extraction. The difference is "
-        "the model's figure less the transistors'.",
+        "The model repeats the loadstep bench (0.1 to 10 mA at 20 us and back at 40 us) at its 1 us edges and "
+        "at 10 ns edges, and the psrr bench at 10 mA. The transistor figures come from `signoff sim "
+        "signoff/mahlo.toml loadstep` and `psrr` at each corner, the 10 ns case with `--at t_edge=10n`, with "
+        "mahlo_ea and mahlo_bias from their extraction. The difference is the model's figure less the "
+        "transistors'.",
         "",
         "| figure | corner | model | transistors | difference |",
         "|---|---|---|---|---|",
     ]
-    compared = (("load step peak deviation (mV)", "loadsteps", ("bench", "peak_dev_mv"), "load_step"),
-                ("PSRR at 10 kHz, 10 mA (dB)", "ripple", ("10m", "psrr_10k_db"), "psrr_10k"),
-                ("PSRR at 1 MHz, 10 mA (dB)", "ripple", ("10m", "psrr_1m_db"), "psrr_1m"))
-    for label, sweep, (case, key), row in compared:
-        for corner in COMPARED_CORNERS:
-            record = records.get((sweep, corner), {})
-            model = record["figures"][case][key] if record.get("status") == "done" else None
-            transistors = points.get((row, corner))
-            cells = [f"{model:.1f}" if model is not None else "not run",
-                     f"{transistors:.1f}" if transistors is not None else "not run"]
-            if model is not None and transistors is not None:
-                share = f", {100 * (model - transistors) / transistors:+.0f}%" if row == "load_step" else ""
-                cells.append(f"{model - transistors:+.1f}{share}")
-            else:
-                cells.append("-")
-            lines.append(f"| {label} | {corner} | " + " | ".join(cells) + " |")
+    for label, corner, (sweep, case, key), (run_name, row) in COMPARISONS:
+        record = records.get((sweep, corner), {})
+        model = record["figures"][case][key] if record.get("status") == "done" else None
+        try:
+            transistors = transistor_value(build, run_name, row)
+        except SweepError as error:
+            transistors = None
+            failures.append(f"transistor point {run_name}: {error}")
+        cells = [f"{model:.1f}" if model is not None else "not run",
+                 f"{transistors:.1f}" if transistors is not None else "not run"]
+        if model is not None and transistors is not None:
+            share = f", {100 * (model - transistors) / transistors:+.0f}%" if row == "load_step" else ""
+            cells.append(f"{model - transistors:+.1f}{share}")
+        else:
+            cells.append("-")
+        lines.append(f"| {label} | {corner} | " + " | ".join(cells) + " |")
     lines.append("")
 
     # Stretch and binding figures that the model misses
     for corner in CORNERS:
         record = records.get(("loadsteps", corner), {})
         if record.get("status") == "done":
-            peak = record["figures"]["bench"]["peak_dev_mv"]
+            peak = record["figures"]["bench_1u"]["peak_dev_mv"]
             if peak > step_limit:
                 failures.append(f"stretch row load_step missed by the model at {corner}: "
                                 f"{peak:.1f} mV against {step_limit:g} mV")

@@ -2,6 +2,7 @@
 
 SWEEP_CORNERS ?= tt ss_cold ss_hot ff_hot
 COMPARED_CORNERS := tt ss_hot
+SIGNOFF_SIM = signoff sim $(CONFIG) --samples 0 -j 1
 
 .PHONY: loadsteps ripple
 
@@ -14,9 +15,12 @@ loadsteps: fit layout
 	done; \
 	for corner in $(COMPARED_CORNERS); do \
 	  echo "sweeps: signoff sim loadstep at $$corner"; \
-	  signoff sim $(CONFIG) loadstep --corner $$corner --samples 0 -j 1 --out build/sweeps/transistors/loadstep_$$corner \
+	  $(SIGNOFF_SIM) loadstep --corner $$corner --out build/sweeps/transistors/loadstep_$$corner \
 	    > build/sweeps/transistors/loadstep_$$corner.log 2>&1 || status=1; \
 	done; \
+	echo "sweeps: signoff sim loadstep at tt with 10 ns edges"; \
+	$(SIGNOFF_SIM) loadstep --corner tt --at t_edge=10n --out build/sweeps/transistors/loadstep_tt_10n \
+	  > build/sweeps/transistors/loadstep_tt_10n.log 2>&1 || status=1; \
 	$(PYTHON) -m mahlo.sweeps report || status=1; \
 	exit $$status
 
@@ -28,7 +32,7 @@ ripple: fit layout
 	done; \
 	for corner in $(COMPARED_CORNERS); do \
 	  echo "sweeps: signoff sim psrr at $$corner"; \
-	  signoff sim $(CONFIG) psrr --corner $$corner --samples 0 -j 1 --out build/sweeps/transistors/psrr_$$corner \
+	  $(SIGNOFF_SIM) psrr --corner $$corner --out build/sweeps/transistors/psrr_$$corner \
 	    > build/sweeps/transistors/psrr_$$corner.log 2>&1 || status=1; \
 	done; \
 	$(PYTHON) -m mahlo.sweeps report || status=1; \

@@ -30,18 +30,21 @@ foreach edge 10n 100n 1u 10u
   write loadsteps_$edge v(vout) i(vload_sense)
 end
 
-* repeat the loadstep bench: 0.1 to 10 mA at 20 us and back at 40 us, 1 us edges
+* repeat the loadstep bench: 0.1 to 10 mA at 20 us and back at 40 us, at 1 us and 10 ns edges
 alterparam iload = 100u
 alterparam iload_step = 9.9m
-alterparam t_edge = 1u
-alterparam t_dwell = 19u
-reset
-tran 10n 60u
-meas tran vbefore avg v(vout) from=15u to=20u
-meas tran vmin min v(vout) from=20u to=60u
-meas tran vmax max v(vout) from=20u to=60u
-let peak_dev_mv = max(vbefore - vmin, vmax - vbefore) * 1000
-print peak_dev_mv
-write loadsteps_bench v(vout) i(vload_sense)
+alterparam t_back = 40u
+foreach edge 1u 10n
+  alterparam t_edge = $edge
+  reset
+  tran 10n 60u
+  meas tran vbefore avg v(vout) from=15u to=20u
+  meas tran vmin min v(vout) from=20u to=60u
+  meas tran vmax max v(vout) from=20u to=60u
+  let peak_dev_mv = max(vbefore - vmin, vmax - vbefore) * 1000
+  echo bench edge = $edge
+  print peak_dev_mv
+  write loadsteps_bench_$edge v(vout) i(vload_sense)
+end
 .endc
 .end

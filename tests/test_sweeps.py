@@ -119,10 +119,11 @@ def write_steps(folder, undershoot=30e-3, overshoot=20e-3):
         time, vout, sink = step_waveform(sweeps.spice_number(edge), undershoot, overshoot)
         write_ascii_raw(folder / f"loadsteps_{edge}", "Transient Analysis",
                         ["time", "v(vout)", "i(vload_sense)"], [time, vout, sink])
-    time, vout, sink = step_waveform(1e-6, undershoot, overshoot, t_back=40e-6)
-    inside = time <= 60e-6
-    write_ascii_raw(folder / "loadsteps_bench", "Transient Analysis", ["time", "v(vout)", "i(vload_sense)"],
-                    [time[inside], vout[inside], sink[inside]])
+    for edge in sweeps.BENCH_EDGES:
+        time, vout, sink = step_waveform(sweeps.spice_number(edge), undershoot, overshoot, t_back=40e-6)
+        inside = time <= 60e-6
+        write_ascii_raw(folder / f"loadsteps_bench_{edge}", "Transient Analysis",
+                        ["time", "v(vout)", "i(vload_sense)"], [time[inside], vout[inside], sink[inside]])
 
 
 def test_load_step_figures_keep_undershoot_and_overshoot_apart(tmp_path):
@@ -135,7 +136,8 @@ def test_load_step_figures_keep_undershoot_and_overshoot_apart(tmp_path):
     settle = (1e-9 + TAU * math.log(28 / 1.2)) * 1e6
     assert figures["1u"]["settle_up_us"] == pytest.approx(settle, rel=1e-2)
     assert figures["1u"]["sink_rise_ns"] == pytest.approx(800, rel=1e-2)
-    assert figures["bench"]["peak_dev_mv"] == pytest.approx(30, rel=1e-3)
+    assert figures["bench_1u"]["peak_dev_mv"] == pytest.approx(30, rel=1e-3)
+    assert figures["bench_10n"]["peak_dev_mv"] == pytest.approx(30, rel=1e-3)
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -175,4 +177,16 @@ def test_report_lists_failures_and_missed_stretch_figures(tmp_path):
     assert "stretch row psrr_1m missed by the model at ss_hot: 12.5 dB against 20 dB" in failures
     assert "load steps at tt: ngspice failed" in failures
     assert "| ss_hot | 10 mA | 60.0 | 45.0 | 12.5 | 12.0 | 2e+06 |" in text
-    assert any("psrr bench at tt left no figures" in failure for failure in failures)
+    assert any("transistor point psrr_tt" in failure and "was not made" in failure for failure in failures)
+
+
+def test_transistor_value_needs_exactly_one_figure(tmp_path):
+    folder = tmp_path / "sweeps" / "transistors" / "psrr_tt" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\npsrr_10k,tt,51.4,dB,schematic\n")
+    assert sweeps.transistor_value(tmp_path, "psrr_tt", "psrr_10k") == 51.4
+    with pytest.raises(sweeps.SweepError):
+        sweeps.transistor_value(tmp_path, "psrr_tt", "psrr_1m")
+    (folder / "values.csv").write_text("row,where,value\npsrr_10k,tt,high\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.transistor_value(tmp_path, "psrr_tt", "psrr_10k")
