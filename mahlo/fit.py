@@ -19,6 +19,7 @@ REFERENCE_LOAD = "10m"
 NOISE_BAND = (10.0, 100e3)
 AC_BAND = (10.0, 50e6)
 R_REFERENCE = 10e3
+DIVIDER_DRIVE = 1.2
 EA = "xdut.xea"
 PASS = "xdut.xpass"
 NODES = {
@@ -169,7 +170,7 @@ def divider_deck():
         f".include {ROOT}/benches/load.spice",
         f".param en0=1 iload=0 vdd={environment('SIGNOFF_VDD')}",
         "vin vin 0 {vdd}",
-        "vout_src vout 0 dc 1.2 ac 0",
+        f"vout_src vout 0 dc {DIVIDER_DRIVE} ac 0",
         "itap 0 fb dc 0 ac 0",
         "xctrl vin 0 en trim0 trim1 trim2 enb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7",
         "+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 mahlo_ctrl",
@@ -651,7 +652,7 @@ def fit_card(folder, found, temperature):
     text = (folder / "divider.log").read_text()
     divider = {
         "beta": printed(text, "divider_ratio"),
-        "r_divider": 1.2 / printed(text, "divider_current"),
+        "r_divider": DIVIDER_DRIVE / printed(text, "divider_current"),
         "r_feedback": printed(text, "tap_resistance"),
         "noise_divider": printed(text, "tap_noise"),
     }
@@ -746,7 +747,7 @@ def fit_card(folder, found, temperature):
         "noise_divider": divider["noise_divider"],
     }
 
-    # drop capacitances that the fit drove to nothing
-    card.update({name: ac[name] if ac[name] > 1e-18 else 0.0
+    # drop capacitances that the fit drove to nothing, but keep the output capacitor
+    card.update({name: ac[name] if ac[name] > 1e-18 or name == "c_out" else 0.0
                  for name in list(CAPACITORS) + ["c_gate_drain", "c_drain_body"]})
     return card, ac["rms_error"]
