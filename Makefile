@@ -26,7 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations read the drawn core from build/gds.
-signoff: layout flow
+signoff: layout flow model
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
