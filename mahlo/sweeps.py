@@ -308,7 +308,7 @@ def report(build):
     lines += [
         "## Load steps",
         "",
-        "The load steps from 10 uA to 10 mA at 20 us and back 40 us after the edge ends. The undershoot is "
+        "The load steps from 10 uA to 10 mA at 20 us and returns 40 us after the edge ends. The undershoot is "
         "taken from the level before the step, and the overshoot from the settled 10 mA level before the "
         "step back. Settling is counted from the start of each edge until VOUT stays within "
         f"{SETTLE_BAND * 1e3:.1f} mV of its next settled level. The sink's own 10 to 90% rise is given "
