@@ -26,5 +26,9 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Map for area
+# Every analog run simulates the decoder's transistors, so small and simple cells keep those runs short.
+export ABC_AREA = 1
+
 # Share the machine
 export NUM_CORES ?= 2

@@ -153,3 +153,15 @@ The first flow run of the trim decoder set CORE_UTILIZATION to 30%, and the powe
 
 ## Decoder netlist: fill and tap cells and the SPEF date
 The flow's final Verilog netlist leaves out the fill and tap cells, so a netlist generated from it alone would not be the routed design. mahlo/ctrl_netlist.py takes the logic cells from the final Verilog and the fill and tap cells from the final DEF. The SPEF's date line changes from run to run, so the generator reads only the nets' capacitance, and the generated netlist is the same in every run, as the rebuilt check asks.
+
+## Model: supply rejection without the cascode's body
+The first fit carried VIN into the model through the pass device and GATE only. At ss_cold and 10 mA its PSRR at 10 kHz read 48.6 dB against 46.3 dB on the transistors. The cause was that the mirror-side cascode has its body at VIN, so fm follows VIN by gmb / (gm + gmb), about 0.21, and a supply current common to both folding nodes reaches X through the mirror's small error. The model now carries both, and a current into X alone that follows X's voltage. The error fell to 0.6 dB or less at every corner.
+
+## Model: AC fit stuck at 180 degrees
+Fitted in one pass from fixed starting values, the AC fit at ss_hot ended with a 44% error and a phasor half a turn off, and the model's PSRR at 10 mA read 6.8 dB high. The fit now runs in stages (VREF runs, VIN runs, both), starts the supply currents from the lowest frequency, and compares phasors relative to the measured ones, which has no jump at 180 degrees.
+
+## Mirror-length fault: gate contacts of two short fingers
+Drawn with the unit "w 3.5 l 0.15 nf 2", Magic's generator staggers the gate contacts of the two fingers, one of them on top, and layout/core.py took it for a drain stripe. The extraction lost the labels of X and the mirror and shorted the mirror's drain to its source, and the noise bench read 0.18 uVrms. The planted fault draws the mirror at L 0.15 um as single fingers of W 7 um instead.
+
+## CI time with the routed decoder
+The first clean-clone CI run with the model, the logic and the flow took 2,357 s for `make test`, over the 30 minutes that CI aims at. The dc bench's 124 runs took 80% of the simulation time. On the extracted core every point of its dc analysis falls back to ngspice's dynamic gmin stepping, about 3,000 Newton iterations a point, so a run costs what 30 cold operating points cost, and the cost follows the number of transistors. The decoder generated from the first flow run had 190 transistors in four-input cells, more than the amplifier, and the bleed sink was written as 123 separate W 2 um devices. The flow now maps the decoder for area (30 cells of at most three inputs, 132 transistors), and the bleed sink is one W 2 um instance with m = 123, which keeps the kit's Vth of a 2 um device. A dc run at tt fell from 76 s to 42 s with the same figures (`signoff sim signoff/mahlo.toml dc --corner tt --samples 0`, run side by side), and regulate, iq, noise, loop, biasstart and the model bench gave the same figures at tt. The cause of the gmin stepping at every point was not found: tighter or looser tolerances, other iteration limits, another sweep order and node sets from an operating point did not remove it on the extracted core.
