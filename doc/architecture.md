@@ -27,7 +27,7 @@ This page follows the plan in the MAHLO architecture document and states where t
 8. While RDY is low or EN is low, GATE is held at VIN and X is held at VSS. RDY is delayed by about 5 us inside the amplifier before the hold is released, so that the folding nodes settle first and the second stage starts from off.
 9. The top level brings the two loop break points out in a wiring-only subcircuit (mahlo_open, with the divider tap, the amplifier input and the Miller capacitor's top plate as ports). The regulator itself (mahlo) ties them together.
 10. Cc's top plate (c0) is on fm and its bottom plate (c1) on CC, which the top level ties to VOUT, so the bottom plate's parasitic loads VOUT and not the folding node.
-11. The bleed is 123 uA (123 copies of the IBIAS diode), so that the quiescent current stays under 290 uA at tt with the larger standing current.
+11. The bleed is 123 uA (123 copies of the IBIAS diode, written as one instance with m = 123), so that the quiescent current stays under 290 uA at tt with the larger standing current.
 
 ## Budgets as built
 
@@ -116,3 +116,27 @@ Magic's capacitance extraction (`signoff extract signoff/core.toml mahlo_ea`, su
 ## Corners, benches and rows
 
 The corners and rows are those of the plan: tt, ss_cold, ss_hot and ff_hot, with the benches regulate, dc, noise, loop, psrr, iq, startup, biasstart and loadstep. The loop bench opens the main loop at FB and the Miller loop at CC with Tian's probe, at loads of 0, 10 uA, 100 uA, 1 mA, 3 mA and 10 mA. The Miller loop is probed with the main loop open at AC and closed at DC. The figure is the least signed margin (180 degrees plus the phase unwrapped from the low-frequency branch) over every 0 dB crossing, and the bench also applies a small load step at each load and returns a margin of 0 unless the ringing decays.
+
+## Verilog-A model
+
+The model `mahlo_ldo` (model/mahlo.va, compiled by OpenVAF with `make model`) has the regulator's four pins VIN, VSS, VREF and VOUT and follows the circuit's structure. The input pair is a tanh of its tail current. The mirror side carries Cc into the cascode's source, the cascode into the mirror diode and the mirror onto X, and the cascode's current stops at minus its bias, as it does when VOUT falls fast. X has its capacitance, an output conductance that rises toward the mirror's floor and a clamp at both ends of its range. The degenerated second stage, the diode, the standing current and the pass device follow a weak-to-strong-inversion law fitted to their operating points, and the pass device's output conductance follows its current. The supply reaches the first stage through the cascode's body at VIN, a current common to both folding nodes and a current into X alone. The card also holds the divider, the 100 pF output capacitor with the wiring at VOUT, and the bleed. The noise is referred to the amplifier's input as a white floor plus a flicker term with its own exponent, and the divider's thermal noise.
+
+`python3 -m mahlo.model` (the model bench, `make fit` for every corner) fits every parameter at the corner from two block benches on the netlist under test, normally the extracted core:
+
+| bench | what it gives |
+|---|---|
+| divider | ratio, current, tap resistance and tap noise at the 000 tap, driven at 1.2 V |
+| amplifier | the whole regulator with the main loop closed at DC and opened at AC between FBD and FBA: the input-referred noise at 10 mA, and at 0, 10 uA, 100 uA, 1, 3 and 10 mA the operating point of every transistor (found by the nets on its terminals) and AC runs from VREF and from VIN |
+
+The capacitances, the mirror gain and the supply terms are fitted to the AC runs from 10 Hz to 50 MHz (phasors at VOUT, X, GATE, fm and dm, and the pass device's Vsg). The flicker exponent is fitted, not set to 1, because the kit's flicker falls as f^-0.84 to f^-0.89. The bench writes the card to build/model/CORNER/mahlo_fit.lib and the two noise densities to build/model/CORNER/noise_density.csv.
+
+To use the model, include the card of a corner, load the compiled model with `pre_osdi build/model/mahlo.osdi` in `.control` and write `nldo VIN 0 VREF VOUT mahlo_fit`. The model holds in regulation only: it has no start-up, enable or trim, and the pass device is modelled in saturation.
+
+| corner | transistors, uVrms | model, uVrms | error | flicker corner | exponent | PSRR 10 kHz at 0 / 10 mA, model against transistors |
+|---|---|---|---|---|---|---|
+| tt | 62.36 | 62.37 | 0.009% | 125.8 kHz | 0.857 | 56.5 / 51.1 against 56.9 / 51.4 dB |
+| ss_cold | 64.28 | 64.28 | 0.003% | 127.6 kHz | 0.853 | 53.3 / 46.3 against 53.9 / 46.3 dB |
+| ss_hot | 70.25 | 70.27 | 0.026% | 85.9 kHz | 0.857 | 45.9 / 45.2 against 46.0 / 45.1 dB |
+| ff_hot | 61.48 | 61.51 | 0.051% | 123.9 kHz | 0.859 | 47.2 / 51.2 against 47.0 / 51.7 dB |
+
+Figures are from `make fit` (`signoff sim signoff/mahlo.toml model --corner C`) on the extracted core. The noise is integrated from 10 Hz to 100 kHz at 10 mA in the noise bench's surroundings. At tt the model reads a 0.1 to 10 mA load step with 1 us edges as 44.9 mV against the loadstep bench's 44.0 mV, and a 10 uA to 10 mA step with 10 ns edges as 676 mV under and 317 mV over against 755 and 297 mV on the transistors (single runs of the model and transistor decks on the extracted tt netlist, outside the sweeps). Its PSRR at 10 mA lies within 1.1 dB of the transistors' from 10 Hz to 1 MHz at tt.

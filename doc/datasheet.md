@@ -2,7 +2,7 @@
 
 MAHLO is a 1.20 V, 10 mA low-noise LDO for the PLL and clock domain of a SKY130 SoC. It runs from a 1.62 to 1.98 V rail and is stable on on-chip capacitance alone, with its own 100 pF MIM capacitor beside the PLL domain's decoupling. An NMOS-input folded cascode compares the divided output with a 0.9 V reference and drives an NMOS second stage. The second stage's current flows through a diode-connected PMOS, which the pass device mirrors, so the pass gate is referred to VIN. Cascode Miller compensation carries VOUT through a 2 pF MIM capacitor into the mirror-side folding node of the first stage, which splits the pass-gate pole from the output pole without an off-chip capacitor or its ESR zero.
 
-The error amplifier (mahlo_ea) and the bias block (mahlo_bias) are drawn, and the figures below are simulated with those two blocks taken from Magic's capacitance extraction of their layout. The pass device, the divider, the output capacitor with its bleed and the control logic are hand-written SPICE with estimated wire loads. This mix is called the extracted core below. The load-step and ripple sweeps use the Verilog-A model fitted at each corner, and say so.
+The error amplifier (mahlo_ea) and the bias block (mahlo_bias) are drawn, and the figures below are simulated with those two blocks taken from Magic's capacitance extraction of their layout. The pass device, the divider and the output capacitor with its bleed are hand-written SPICE with estimated wire loads. The control logic is the cell netlist generated from its routed layout in the stock OpenROAD flow, with each routed net's capacitance. This mix is called the extracted core below. The load-step and ripple sweeps use the Verilog-A model fitted at each corner, and say so.
 
 Accuracy is taken before trim, at TRIM = 000, with the reference's error and noise excluded. The reference source is noiseless, but the thermal noise of its 10 kOhm source resistor is kept in the noise figure.
 
