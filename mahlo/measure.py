@@ -204,18 +204,23 @@ def worst_max(named):
     return max(checked_figures(named), key=lambda item: item[1])
 
 
-def peak_to_peak(time, values, start, stop):
-    """Return max minus min of a waveform between two times; raise if the window is not covered."""
+def window(time, values, start, stop):
+    """Return the samples of a waveform between two times; raise if the window is not covered."""
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
         raise ValueError("time and values must be vectors of the same length")
     if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
         raise ValueError("the waveform holds a non-finite value")
-    if not start < stop or start < time[0] or stop > time[-1]:
+    if not start < stop or start < time[0] or stop > time[-1] * (1 + 1e-9):
         raise ValueError(f"the window {start:g} to {stop:g} s is not inside the run")
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
-        raise ValueError("fewer than two points lie in the window")
-    window = values[inside]
-    return float(window.max() - window.min())
+        raise ValueError(f"fewer than two points lie between {start:g} and {stop:g} s")
+    return time[inside], values[inside]
+
+
+def peak_to_peak(time, values, start, stop):
+    """Return max minus min of a waveform between two times; raise if the window is not covered."""
+    _, inside = window(time, values, start, stop)
+    return float(inside.max() - inside.min())

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 
 from mahlo import raw, tables
+from mahlo.measure import window
 
 CONFIGURATION = "signoff/mahlo.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -44,21 +45,6 @@ def spice_number(text):
 
 
 # Waveform measurements
-
-def window(time, values, start, stop):
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be vectors of the same length")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
-        raise ValueError("the waveform holds a non-finite value")
-    if not start < stop or start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise ValueError(f"the window {start:g} to {stop:g} s is not inside the run")
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise ValueError(f"fewer than two points lie between {start:g} and {stop:g} s")
-    return time[inside], values[inside]
-
 
 def level(time, values, start, stop):
     """Time average of a waveform over a window, so that a fine time step weighs no more."""
