@@ -81,7 +81,7 @@ Findings of the first review
      - blocks model_noise_match
      - The model fits the flicker exponent.
      - pytest case with a synthetic f^-0.84 spectrum
-     - The integrator matches the closed form within 0.5%. The model is not built yet.
+     - The integrator matches the closed form within 0.5%. tests/test_fit.py recovers the exponent of a synthetic f^-0.84 spectrum within 0.001 and its integrated noise within 0.2%. On the extracted core the fitted exponent is 0.853 to 0.859, and model_noise_match reads 0.05% at worst (ff_hot) in the signoff run of the last `.ci/run` on a clean clone.
    * - R12
      - With PC referred to VIN the Miller node carries VIN ripple to VOUT.
      - fails psrr_1m
@@ -93,7 +93,7 @@ Findings of the first review
      - cosmetic
      - Count corrected.
      - CI time printed by each run
-     - `make test` took 1144 s in the last `.ci/run` on a clean clone with every row on the extracted core, on 8 cores.
+     - `make test` took 1,082 s in the last `.ci/run` on a clean clone with every row on the extracted core, the model bench, the logic bench, the flow and five planted-fault entries, on 8 cores. A first run with the model, logic and flow took 2,357 s, and the decoder's and bleed's transistor count was cut, as the failure notes record.
 
 Cases of the second reading
 ---------------------------
@@ -246,3 +246,33 @@ Results on the extracted core come from runs in which mahlo_ea and mahlo_bias ar
      - Pass device and diode at L 0.2 um (W 1200 and 85 um, N = 14).
      - poles bench at every corner, which prints the pass-to-diode ratio at 0, 1 and 10 mA; psrr bench at ss_hot
      - The ratio stays within 9.8 to 16.7 over every corner and load, xmco keeps 103 mV above Vdsat at ss_hot and 10 mA, and PSRR at 10 kHz is 45.0 dB at ss_hot on the schematic.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies to a copy of the project, and each must fail the row named. The results are from the signoff runs of the last ``.ci/run`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 20 30
+
+   * - slip
+     - patch and configuration
+     - row that must fail
+     - result
+   * - Miller capacitor on the output-side folding node, schematic and layout
+     - cc_output_side.patch, signoff/mahlo.toml
+     - phase_margin
+     - -119.5 degrees at ff_hot, all four corners below 45
+   * - first-stage mirror xmmd and xmmo at L 0.15 um, schematic and layout
+     - mirror_length.patch, signoff/mahlo.toml (two entries)
+     - output_noise, and model_flicker_corner from the model bench
+     - 108.0 uVrms at ss_hot, 104.5 to 108.0 over the corners; the fitted flicker corner moves from 0.50 to 0.70 of the corner that reaches the noise limit to 2.06 to 2.33
+   * - via to the Miller capacitor's top plate left out of the layout
+     - cc_via.patch, signoff/core.toml
+     - lvs of mahlo_ea
+     - LVS fails on mahlo_ea
+   * - TRIM0 and TRIM1 swapped in the decoder's RTL
+     - trim_swap.patch, signoff/mahlo.toml
+     - logic_bench
+     - 4 failures in the Icarus bench

@@ -32,6 +32,7 @@ LABELS = {
     "late_bias_overshoot": "overshoot with IBIAS 100 us late",
     "vout_without_ibias": "VOUT with IBIAS absent",
     "model_noise_match": "model against transistors, integrated noise error",
+    "model_flicker_corner": "model's flicker corner over the corner that reaches the noise limit",
     "logic_bench": "control logic bench, failures",
     "logic_reset": "control logic, unknown outputs with EN low",
     "flow_routed": "flow, routing, DRC and antenna violations",
