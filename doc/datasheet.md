@@ -41,7 +41,7 @@ Accuracy is taken before trim, at TRIM = 000, with the reference's error and noi
 | bias current | 1 uA |
 | temperature | -20 to 105 C |
 
-The IP is verified with 50 pF of PLL decoupling behind 2 Ohm of supply grid, which is the load that every bench carries. A wider range of 30 to 70 pF is the project's own row. It holds on the schematic but not on the extracted core, so it is open, and you must keep the PLL domain's decoupling near 50 pF (see Stability).
+Every bench simulates the IP with 50 pF of PLL decoupling behind 2 Ohm of supply grid. A wider range of 30 to 70 pF is the project's own row. It holds on the schematic but not on the extracted core, so it is open, and you must keep the PLL domain's decoupling near 50 pF (see Stability).
 
 ## Figures by corner
 
