@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from mahlo import measure, raw
+from mahlo.post import NOISE_BAND
 from mahlo.headroom import ROOT, simulate
 from mahlo.poles import read_points
 
@@ -16,7 +17,6 @@ BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 LOADS = ("0", "10u", "100u", "1m", "3m", "10m")
 REFERENCE_LOAD = "10m"
-NOISE_BAND = (10.0, 100e3)
 AC_BAND = (10.0, 50e6)
 R_REFERENCE = 10e3
 DIVIDER_DRIVE = 1.2

@@ -11,12 +11,11 @@ from pathlib import Path
 
 import numpy
 
-from mahlo import fit, measure, raw
+from mahlo import fit, post
 from mahlo.headroom import ROOT, simulate
 
 SOURCE = ROOT / "model" / "mahlo.va"
 COMPILED = ROOT / "build" / "model" / "mahlo.osdi"
-NOISE_BAND = (10.0, 100e3)
 NOISE_LOAD = "10m"
 PSRR_LOADS = ("0", "10m")
 PSRR_FREQUENCY = 10e3
@@ -116,10 +115,7 @@ def results(folder, name):
             if key not in points[load]:
                 raise SystemExit(f"model: the {name} deck printed no {key} at {load}")
             figures[f"{key} {load}"] = points[load][key]
-    spectrum = raw.plot(folder / name / "noise.raw", "Noise Spectral Density")
-    freq = spectrum.vectors["frequency"].real
-    density = spectrum.vector("onoise_spectrum").real
-    rms = measure.integrate_noise(freq, density, *NOISE_BAND)
+    freq, density, rms = post.noise_spectrum(folder / name)
     return freq, density, rms, figures
 
 
@@ -174,10 +170,11 @@ def main():
     # bound the flicker corner where the fitted noise would reach the specification's limit at VOUT
     corner_hz = fit.flicker_corner(card["noise_white"], card["noise_flicker"], card["flicker_exponent"])
     reference = 4 * fit.BOLTZMANN * (temperature + fit.CELSIUS) * fit.R_REFERENCE
+    limit = noise_limit()
     corner_limit_hz = fit.flicker_corner_limit(card["noise_white"], card["flicker_exponent"],
-                                               card["noise_divider"] + reference, card["beta"], noise_limit())
+                                               card["noise_divider"] + reference, card["beta"], limit)
     log(f"flicker corner {corner_hz / 1e3:.1f} kHz, {corner_limit_hz / 1e3:.1f} kHz would reach "
-        f"{noise_limit() * 1e6:g} uVrms at VOUT")
+        f"{limit * 1e6:g} uVrms at VOUT")
 
     # compare the model with the transistors
     for load in PSRR_LOADS:
