@@ -93,7 +93,7 @@ Findings of the first review
      - cosmetic
      - Count corrected.
      - CI time printed by each run
-     - `make test` took 1,064 s in the last `.ci/run` on a clean clone with every row on the extracted core, the model bench, the logic bench, the flow and five planted-fault entries, on 8 cores. A first run with the model, logic and flow took 2,357 s, and the decoder's and bleed's transistor count was cut, as the failure notes record.
+     - `make test` took 1,022 s in the last `.ci/run` on a clean clone with every row on the extracted core, the model bench, the logic bench, the flow and five planted-fault entries, on 8 cores. A first run with the model, logic and flow took 2,357 s, and the decoder's and bleed's transistor count was cut, as the failure notes record.
 
 Cases of the second reading
 ---------------------------
