@@ -4,7 +4,7 @@ CONFIG := signoff/mahlo.toml
 BENCHES := regulate dc noise loop psrr iq startup biasstart loadstep
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff crossings poles noload plots layout clean
+.PHONY: all test pytest signoff crossings poles noload decap plots layout clean
 
 # run every bench once at tt and print the table
 # A missed row is printed and does not stop the loop; a run without figures does.
@@ -16,7 +16,7 @@ all: layout
 	done
 	@cat build/make/*/spec/table.md | sort -ru
 
-all test signoff crossings poles noload: | build
+all test signoff crossings poles noload decap: | build
 build:
 	mkdir -p build
 
@@ -48,6 +48,17 @@ noload:
 	@for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim $(CONFIG) noload --corner $$corner --schematic 2>&1 | head -n 1; \
 	done
+
+# loop margin against PLL decoupling at tt and ff_hot, on the extracted core
+# A missed row does not stop the sweep; a run that left no loop data fails in mahlo.decap.
+DECAP_CORNERS := tt,ff_hot
+DECAP_VALUES := 1p,20p,50p,100p,200p,500p
+decap: layout
+	-signoff sim $(CONFIG) loop --corner $(DECAP_CORNERS) --at cpll=$(DECAP_VALUES) --samples 0 \
+	  --out build/decap > build/decap.log 2>&1
+	$(PYTHON) -m mahlo.decap build/decap --corners $(DECAP_CORNERS) --values $(DECAP_VALUES) \
+	  --plot doc/decap.png > build/decap.md
+	@cat build/decap.md
 
 # core layout into build/gds
 layout: | build

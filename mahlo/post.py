@@ -62,8 +62,8 @@ def kick_ratio(folder, load):
     return max(swing["late"], swing["before"]) / swing["early"]
 
 
-def loop(folder):
-    """Least phase margin over both probes, every load and every 0 dB crossing."""
+def loop_margins(folder):
+    """Signed margins of both probes at every load and crossing, and the main loop's peaking by load."""
     margins, peaking = {}, {}
     for load in LOOP_LOADS:
         for probe in LOOP_PROBES:
@@ -82,6 +82,12 @@ def loop(folder):
         if not ratio < KICK_DECAY:
             margins[f"kick {load}"] = 0.0
             print(f"post: ringing after the kick at {load} does not decay, so the margin is taken as 0", file=sys.stderr)
+    return margins, peaking
+
+
+def loop(folder):
+    """Least phase margin over both probes, every load and every 0 dB crossing."""
+    margins, peaking = loop_margins(folder)
     where, worst = measure.worst_min(margins)
     print(f"post: least margin at {where}", file=sys.stderr)
     print(f"pm_min_deg = {worst:.3f}")
