@@ -26,9 +26,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations read the drawn core from build/gds.
+# Each run prints its time, also when it fails.
 signoff: layout flow model
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
+	@for config in signoff/core.toml $(CONFIG); do \
+	  echo "signoff run $$config"; start=$$(date +%s); status=0; \
+	  signoff run $$config || status=$$?; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  test $$status -eq 0 || exit $$status; \
+	done
 
 # operating-point headroom at the corner crossings
 # The bench reads device names, so it runs on the schematic.
