@@ -95,6 +95,8 @@ def loop(folder):
 
 
 DC_POINTS = 30
+# largest change of VOUT over the last 5 us of a dc point's hold that counts as settled
+DC_SETTLE_V = 10e-6
 
 
 def operating_points(log_text):
@@ -110,18 +112,32 @@ def operating_points(log_text):
     return points, stepped, transient
 
 
+def settling(log_text):
+    """The dc bench's largest change of VOUT over the last 5 us of a hold, in V, or None if it reported none."""
+    match = re.search(r"(?m)^dc settle: (\S+) V", log_text)
+    return float(match[1]) if match else None
+
+
 def dc(folder):
-    """Check that every dc point is an operating point, none from the transient fallback."""
+    """Check that every dc point settled, and that the operating point did not come from the transient fallback."""
     log = folder / "run.log"
     if not log.is_file():
         raise SystemExit("post: the dc run left no run.log")
-    points, stepped, transient = operating_points(log.read_text())
+    text = log.read_text()
+    points, stepped, transient = operating_points(text)
     if points != DC_POINTS:
         raise SystemExit(f"post: the dc run reported {points} points, not {DC_POINTS}")
     print(f"post: {points} dc points, each started from the point before; "
           f"{stepped} needed gmin or source stepping, {transient} fell back to a transient", file=sys.stderr)
     if transient:
         raise SystemExit("post: a dc point converged only by the transient fallback, so the figures may be unsettled")
+    change = settling(text)
+    if change is None:
+        raise SystemExit("post: the dc run reported no settling")
+    print(f"post: VOUT changed by at most {change * 1e6:.3g} uV over the last 5 us of a hold", file=sys.stderr)
+    if not change <= DC_SETTLE_V:
+        raise SystemExit(f"post: VOUT still changed by {change * 1e6:.3g} uV at the end of a hold, "
+                         f"more than {DC_SETTLE_V * 1e6:g} uV, so the figures may be unsettled")
     print(f"dc_transient_points = {transient}")
 
 
