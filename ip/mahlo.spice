@@ -14,7 +14,7 @@
 xctrl VIN VSS EN TRIM0 TRIM1 TRIM2 enb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 mahlo_ctrl
 xbias VIN VSS IBIAS EN enb nb pb nc pc nbl rdy mahlo_bias
-xea VIN VSS VREF FBA CC gate nb pb nc pc rdy EN enb mahlo_ea
+xea VIN VSS VREF FBA CC gate nb pb nc pc rdy EN enb nbl mahlo_ea
 xpass VIN gate VOUT mahlo_pass
 xfb VIN VSS VOUT FBD sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 mahlo_fb

@@ -1,9 +1,13 @@
 * MAHLO error amplifier
-.subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB
+.subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL
 * NC is reserved for an NMOS cascode and is not used in this cut
 
-* tail, one NB unit (5 uA)
-xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit, gm/ID 9
+* tail, a floor referred to IBIAS and a share that follows the pass current
+* The tail sets w_u, which must stay well below the Miller crossover at light load and 200 pF.
+xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=4 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 2.25 NBL units, 2.25 uA at no load
+xmsp sense GATE VIN VIN sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one diode unit, 1/238 of the pass current
+xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 42 uA at 10 mA
+xmtt tail sense VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1/7 of the sense current, about 6 uA at 10 mA
 
 * input pair, INP folds on the mirror side and INN on the output side
 xm1 fm INP tail VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 um2 for flicker, gm/ID 23 at 2.5 uA
@@ -11,12 +15,13 @@ xm2 fo INN tail VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16
 
 * folding-source bias, one NB unit into a degenerated diode
 xmbn pbl NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit
-xmbp pbl pbl pbs VIN sky130_fd_pr__pfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sixth of a folding source
+xmbp pbl pbl pbs VIN sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one sixth of a folding source
 xrbp VIN pbs VSS sky130_fd_pr__res_high_po w=2.85 l=264.88 $ 30 kOhm, six times the source resistor, at the kit's 2.85 um width
 
 * folding sources, 30 uA each, degenerated to cut their flicker
-xmfm fm pbl fm_t VIN sky130_fd_pr__pfet_01v8 W=30 L=2 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ gm R about 2, 60 um2, even fingers for a common centroid
-xmfo fo pbl fo_t VIN sky130_fd_pr__pfet_01v8 W=30 L=2 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to xmfm
+* Their current error, divided by gm1, is the largest random offset at light load, where the tail is small.
+xmfm fm pbl fm_t VIN sky130_fd_pr__pfet_01v8 W=60 L=4 nf=4 ad=8.7 as=13.05 pd=62.32 ps=93.48 $ gm R about 2, 240 um2 for matching, even fingers for a common centroid
+xmfo fo pbl fo_t VIN sky130_fd_pr__pfet_01v8 W=60 L=4 nf=4 ad=8.7 as=13.05 pd=62.32 ps=93.48 $ matched to xmfm
 xrfm VIN fm_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ 5.2 kOhm, 0.14 V drop keeps 0.35 V at 1.62 V, w 2.85 for matching
 xrfo VIN fo_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ matched to xrfm
 
@@ -24,16 +29,18 @@ xrfo VIN fo_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ matched to xrfm
 xmcm dm PC fm VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gm about 0.4 mS
 xmco x PC fo VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matched to xmcm
 
-* degenerated mirror
-xmmd dm dm sm VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 24.5 um2 sets the mirror pole near 50 MHz against its flicker, W/L 32 keeps the diode low at ff 105 C
+* degenerated mirror, its diode's drain shifted down to X's level at light load
+* X sits near 0.5 V at no load and ff 105 C, where the mirror's output would otherwise see 0.4 V less than its diode.
+xrsd dm dmd VSS sky130_fd_pr__res_high_po w=2.85 l=90 $ 10.4 kOhm, 0.3 V at 29 uA
+xmmd dmd dm sm VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 24.5 um2 sets the mirror pole near 50 MHz against its flicker, W/L 32 keeps the diode low at ff 105 C
 xmmo x dm so VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ matched to xmmd
-xrmd sm VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70.77 $ 8.2 kOhm, w 2.85 for matching, gm R about 4 for flicker, 0.22 V drop sets the X floor
-xrmo so VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70.77 $ matched to xrmd
+xrmd sm VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.5 $ 6.2 kOhm, w 2.85 for matching, gm R about 3 for flicker, 0.17 V drop sets the X floor
+xrmo so VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.5 $ matched to xrmd
 
 * Miller capacitor onto the mirror-side folding node, and the capacitance at X
 * The top plate c0 is on fm, so the bottom plate and its parasitic sit on CC, which the top level ties to VOUT.
-xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u near 3.4 MHz, cascode pole gm_cas / (Cc + C_fm) near 37 MHz
-xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF beside the second-stage gate, sets the Miller loop crossover
+xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u from 1.8 MHz at no load to 4.6 MHz at 10 mA, cascode pole gm_cas / (Cc + C_fm) near 37 MHz
+xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF beside the second-stage gate, holds the Miller loop at 1 pF
 
 * second stage into the diode that the pass device mirrors, N = 14
 xm5 GATE x s2 VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 $ L 0.5 keeps it below the standing current with X at its floor at ff 105 C, W 600 limits its Cgd at X

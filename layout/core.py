@@ -323,7 +323,10 @@ def draw_ea(library):
     # Size the units from the schematic: device, then w, l and fingers of one unit
     units = {
         "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
-        "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmt, xmbn
+        "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmbn
+        "n_floor": ("nfet_01v8", "w 4.5 l 4"),               # xmtf
+        "n_track": ("nfet_01v8", "w 1.4 l 1"),               # xmtt
+        "n_sense": ("nfet_01v8", "w 5 l 1 nf 2"),            # xmsn
         "mirror": ("nfet_01v8", "w 3.5 l 0.875 nf 2"),       # xmmd, xmmo: four units each, interdigitated
         "stage2": ("nfet_01v8", "w 10 l 0.5 nf 15"),         # xm5 in four units
         "n_short": ("nfet_01v8", "w 1 l 0.15"),              # xmdr, xmri, xmdi2n
@@ -331,21 +334,22 @@ def draw_ea(library):
         "n_hold": ("nfet_01v8", "w 2 l 0.15"),               # xmx1, xmx2
         "n_pull": ("nfet_01v8", "w 2 l 0.5"),                # xmpd
         "n_delay": ("nfet_01v8", "w 10 l 10"),               # xmdcap
-        "r_mirror": ("res_high_po_2p85", "l 35.39"),         # xrmd, xrmo: two halves each, interleaved
+        "r_mirror": ("res_high_po_2p85", "l 26.75"),         # xrmd, xrmo: two halves each, interleaved
         "r_fold": ("res_high_po_2p85", "l 22.35"),           # xrfm, xrfo: two halves each, interleaved
         "r_bias": ("res_high_po_2p85", "l 26.13 nx 11 snake 1"),      # xrbp in eleven legs, Magic counts 22.5 um less at the bends
         "r_stage2": ("res_high_po_5p73", "l 2.15"),          # xr5
-        "fold": ("pfet_01v8", "w 7.5 l 2 nf 2"),             # xmfm, xmfo: two units each, interdigitated
+        "r_shift": ("res_high_po_2p85", "l 24.19 nx 4 snake 1"),      # xrsd in four legs, Magic counts 6.75 um less at the bends
+        "fold": ("pfet_01v8", "w 15 l 4 nf 2"),              # xmfm, xmfo: two units each, interdigitated
         "cascode": ("pfet_01v8", "w 10 l 0.5 nf 3"),         # xmcm, xmco: two units each
-        "p_bias": ("pfet_01v8", "w 5 l 2"),                  # xmbp
-        "diode": ("pfet_01v8", "w 5 l 0.2"),                 # xmd in seventeen units
+        "p_bias": ("pfet_01v8", "w 10 l 4"),                 # xmbp
+        "diode": ("pfet_01v8", "w 5 l 0.2"),                 # xmd in seventeen units, and xmsp
         "source": ("pfet_01v8", "w 20 l 2 nf 12"),           # xms
         "p_delay": ("pfet_01v8", "w 1 l 4"),                 # xmdc
         "p_short": ("pfet_01v8", "w 2 l 0.15"),              # xmrp, xmdi2p
         "p_slow": ("pfet_01v8", "w 2 l 0.5"),                # xmdi1p
         "p_hold": ("pfet_01v8", "w 4 l 0.15"),               # xmh1, xmh2
     }
-    capacitors = {"c_miller": ("cap_mim_m3_1", "w 31.7 l 31.7"), "c_x": ("cap_mim_m3_1", "w 27 l 27")}
+    capacitors = {"c_miller": ("cap_mim_m3_1", "w 31.7 l 31.7"), "c_x": ("cap_mim_m3_1", "w 38 l 38")}
 
     # Tie units whose centre stripe would meet the body stub through their dummies
     def inner(drain, gate, source, fingers=2):
@@ -355,14 +359,15 @@ def draw_ea(library):
     ground = n("VSS", "VSS", "VSS", "VSS", 2)
     supply = p("VIN", "VIN", "VIN", "VIN", 2)
     a, b = inner("fm", "INP", "tail"), inner("fo", "INN", "tail")
-    d, o = inner("dm", "dm", "sm"), inner("x", "dm", "so")
+    d, o = inner("dmd", "dm", "sm"), inner("x", "dm", "so")
     m, f = inner("fm", "pbl", "fm_t"), inner("fo", "pbl", "fo_t")
     spare = resistor("VSS", "VSS")
 
     # Put the cascodes in the row above the mirror, and the mirror under the spines, to keep dm short
     rows = [
         [("pair", ground), ("pair", a), ("pair", b), ("pair", b), ("pair", a), ("pair", ground),
-         ("n_bias", n("tail", "NB", "VSS", "VSS")), ("n_bias", n("pbl", "NB", "VSS", "VSS"))],
+         ("n_floor", n("tail", "NBL", "VSS", "VSS")), ("n_track", n("tail", "sense", "VSS", "VSS")),
+         ("n_sense", n("sense", "sense", "VSS", "VSS", 2)), ("n_bias", n("pbl", "NB", "VSS", "VSS"))],
         [("stage2", n("GATE", "x", "s2", "VSS", 15))] * 4
         + [("mirror", ground), ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d),
            ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d), ("mirror", ground)],
@@ -375,18 +380,19 @@ def draw_ea(library):
          ("r_mirror", spare),
          ("r_fold", spare), ("r_fold", resistor("fold_m", "fm_t")), ("r_fold", resistor("fold_o", "fo_t")),
          ("r_fold", resistor("fold_o", "VIN_star")), ("r_fold", resistor("fold_m", "VIN_star")), ("r_fold", spare),
-         ("r_bias", resistor("VIN_star", "pbs")), ("r_stage2", resistor("s2", "VSS_stage2"))],
+         ("r_bias", resistor("VIN_star", "pbs")), ("r_stage2", resistor("s2", "VSS_stage2")),
+         ("r_shift", resistor("dm", "dmd"))],
         [("n_short", n("delay", "rdyb", "VSS", "VSS")), ("n_short", n("rdyb", "RDY", "VSS", "VSS")),
          ("n_short", n("ready", "held", "VSS", "VSS")), ("n_slow", n("held", "delay", "VSS", "VSS")),
          ("n_hold", n("x", "held", "VSS", "VSS")), ("n_hold", n("x", "ENB", "VSS", "VSS")),
          ("n_pull", n("CC", "held", "VSS", "VSS")), ("n_delay", n("VSS", "delay", "VSS", "VSS"))],
-        [("diode", p("GATE", "GATE", "VIN", "VIN"))] * 17
+        [("diode", p("GATE", "GATE", "VIN", "VIN"))] * 17 + [("diode", p("sense", "GATE", "VIN", "VIN"))]
         + [("source", p("GATE", "PB", "VIN", "VIN", 12)),
            ("p_delay", p("delay", "PB", "VIN", "VIN")), ("p_short", p("rdyb", "RDY", "VIN", "VIN")),
            ("p_short", p("ready", "held", "VIN", "VIN")), ("p_slow", p("held", "delay", "VIN", "VIN")),
            ("p_hold", p("GATE", "ready", "VIN", "VIN")), ("p_hold", p("GATE", "EN", "VIN", "VIN"))],
     ]
-    ports = "VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB".split()
+    ports = "VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL".split()
 
     # Place and wire the rows
     cells = generate("mahlo_ea", units)

@@ -28,14 +28,15 @@ NODES = {
 }
 KEYS = ("id", "gm", "gmbs", "gds", "vdsat", "cgg")
 
-# transistors that the fit reads, found by the nets on their terminals: cell, gate, drain and source
+# transistors that the fit reads, found by the nets on their terminals: cell, gate or gates, drain and source
+# The tail is a floor on NBL and a share on the pass current's sense diode, and the fit reads their sum.
 ROLES = {
     "input": ("mahlo_ea", "inp", {"fm", "tail"}),
     "input_out": ("mahlo_ea", "inn", {"fo", "tail"}),
-    "tail": ("mahlo_ea", "nb", {"tail", "vss"}),
+    "tail": ("mahlo_ea", ("nbl", "sense"), {"tail", "vss"}),
     "cascode": ("mahlo_ea", "pc", {"dm", "fm"}),
     "cascode_out": ("mahlo_ea", "pc", {"x", "fo"}),
-    "mirror": ("mahlo_ea", "dm", {"dm", "sm"}),
+    "mirror": ("mahlo_ea", "dm", {"dmd", "sm"}),
     "mirror_out": ("mahlo_ea", "dm", {"x", "so"}),
     "stage2": ("mahlo_ea", "x", {"gate", "s2"}),
     "diode": ("mahlo_ea", "gate", {"gate", "vin"}),
@@ -85,15 +86,16 @@ def transistors(netlist):
     for role, (cell, gate, channel) in ROLES.items():
         if cell not in cells:
             raise SystemExit(f"fit: the netlist has no subcircuit {cell}")
+        gates = gate if isinstance(gate, tuple) else (gate,)
         matches = []
         for words in cells[cell]:
             nets = [word for word in words[1:] if "=" not in word]
             if words[0][0] != "x" or len(nets) != 5 or not re.match(r"sky130_fd_pr__[np]fet", nets[4]):
                 continue
-            if nets[1] == gate and {nets[0], nets[2]} == channel:
+            if nets[1] in gates and {nets[0], nets[2]} == channel:
                 matches.append((f"{INSTANCES[cell]}.{words[0]}", nets[4]))
         if not matches:
-            raise SystemExit(f"fit: no transistor of {cell} has its gate on {gate} and its channel on "
+            raise SystemExit(f"fit: no transistor of {cell} has its gate on {' or '.join(gates)} and its channel on "
                              + " and ".join(sorted(channel)))
         found[role] = matches
     return found
@@ -703,6 +705,12 @@ def fit_card(folder, found, temperature):
     log(f"pass device: {current.min() * 1e6:.1f} uA to {current.max() * 1e3:.2f} mA, gds {math.exp(level) * 1e3:.3f} mS "
         f"at {i_pass_reference * 1e3:.2f} mA, rising as current to the {exponent:.3f}")
 
+    # tail: a floor and a share of the pass current
+    tail = numpy.array([points[load].device("tail", "id") for load in LOADS])
+    tail_share, tail_floor = numpy.polyfit(current, tail, 1)
+    log(f"tail: {tail.min() * 1e6:.2f} to {tail.max() * 1e6:.2f} uA over the loads, "
+        f"floor {tail_floor * 1e6:.2f} uA and {tail_share * 1e3:.3f} uA per mA of pass current")
+
     # bleed: pass current less the load and the divider
     bleed = numpy.array([points[load].device("pass", "id") - points[load].values["i(vload_sense)"]
                          - points[load].node("vout") / divider["r_divider"] for load in LOADS])
@@ -722,6 +730,7 @@ def fit_card(folder, found, temperature):
         "beta": divider["beta"], "r_divider": divider["r_divider"], "r_feedback": divider["r_feedback"],
         "c_feedback": reference.device("input_out", "cgg"),
         "gm1": conductances[REFERENCE_LOAD]["gm1"], "i_tail": reference.device("tail", "id"),
+        "i_tail_floor": tail_floor, "tail_share": tail_share,
         "v_offset": reference.node("vref") - reference.node("fb"),
         "x_reference": x_reference,
         "g_x_out": ac["g_x_out"], "g_x_floor": ac["g_x_floor"], "v_x_floor": ac["v_x_floor"],

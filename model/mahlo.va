@@ -33,6 +33,9 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
     // input pair and first-stage output
     parameter real gm1 = 56e-6 from (0:inf);
     parameter real i_tail = 5e-6 from (0:inf);
+    // tail current: a floor and a share of the pass current, through a sense copy of the pass device
+    parameter real i_tail_floor = 2.5e-6 from (0:inf);
+    parameter real tail_share = 0.0;
     parameter real v_offset = 0.0;
     parameter real x_reference = 0.6;
     parameter real g_x_out = 0.5e-6 from (0:inf);
@@ -110,7 +113,7 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
     parameter real g_clamp = 1e-4 from (0:inf);
     parameter real v_clamp = 0.005 from (0:inf);
 
-    real vd, i_half, i_cascode_change, v_supply, u_x, i_x, i_stage2, i_channel, g_drain;
+    real vd, i_tail_now, i_half, i_cascode_change, v_supply, u_x, i_x, i_stage2, i_channel, g_drain;
 
     analog function real softplus;
         input z;
@@ -140,9 +143,14 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
         I(noise_in, VSS) <+ flicker_noise(noise_flicker, flicker_exponent, "amplifier_flicker");
         I(noise_in, VSS) <+ white_noise(noise_divider, "divider");
 
+        // pass device's channel current, valid in saturation
+        i_channel = ekv(V(VIN, gate), k_pass, vt_pass, slope_pass, theta_pass);
+
         // input pair, half its differential current on each side
+        // gm1 is fitted at the reference load's tail i_tail and follows the tail's current.
         vd = V(VREF, VSS) - V(fb, VSS) + V(noise_in, VSS) - v_offset;
-        i_half = 0.5 * i_tail * tanh(gm1 * vd / i_tail);
+        i_tail_now = i_tail_floor + tail_share * i_channel;
+        i_half = 0.5 * i_tail_now * tanh(gm1 * vd / i_tail);
 
         // mirror side: Cc into the cascode's source, the cascode into the mirror diode
         // The cascode's body is at VIN, so its source follows VIN by gmb / (gm + gmb). Its current
@@ -184,8 +192,7 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
         I(gate, VSS) <+ c_gate * ddt(V(gate, VSS));
         I(gate, VOUT) <+ c_gate_drain * ddt(V(gate, VOUT));
 
-        // pass device, valid in saturation
-        i_channel = ekv(V(VIN, gate), k_pass, vt_pass, slope_pass, theta_pass);
+        // pass device, its channel current from above
         g_drain = gds_pass_reference * pow(i_channel / i_pass_reference + 1e-12, gds_pass_exponent);
         I(VIN, VOUT) <+ i_channel + g_drain * (V(VIN, VOUT) - vsd_pass);
         I(VIN, VOUT) <+ c_drain_body * ddt(V(VIN, VOUT));

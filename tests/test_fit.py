@@ -163,13 +163,15 @@ def test_miller_capacitor_sets_the_unity_gain_frequency():
 # Netlist and card
 
 NETLIST = """* test cells
-.subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB
+.subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL
 X1 tail INP fm VSS sky130_fd_pr__nfet_01v8 w=10 l=1
 X2 fo INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1
-xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 $ tail
+xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 $ tail floor
+xmtt VSS sense tail VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 $ tail share
+xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1
 X3 dm PC fm VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5
 X4 fo PC x VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5
-X5 sm dm dm VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.88
+X5 sm dm dmd VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.88
 X6 x dm so VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.88
 X7 s2 x GATE VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5
 X8 GATE x s2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5
@@ -191,7 +193,7 @@ def test_transistors_are_found_by_their_nets(tmp_path):
     found = fit.transistors(netlist)
     assert found["stage2"] == [("xdut.xea.x7", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.x8", "sky130_fd_pr__nfet_01v8")]
     assert found["input"] == [("xdut.xea.x1", "sky130_fd_pr__nfet_01v8")]
-    assert found["tail"] == [("xdut.xea.xmt", "sky130_fd_pr__nfet_01v8")]
+    assert found["tail"] == [("xdut.xea.xmtf", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.xmtt", "sky130_fd_pr__nfet_01v8")]
     assert found["standing"] == [("xdut.xea.x10", "sky130_fd_pr__pfet_01v8")]
     assert found["pass"] == [("xdut.xpass.xmp", "sky130_fd_pr__pfet_01v8")]
     assert fit.vector(*found["pass"][0], "gm") == "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]"
