@@ -2,9 +2,11 @@
 .subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL
 * NC is reserved for an NMOS cascode and is not used in this cut
 
-* tail, a floor referred to IBIAS and a share that follows the pass current
-* The tail sets w_u, which must stay well below the Miller crossover at light load and 200 pF.
-xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=4 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 2.25 NBL units, 2.25 uA at no load
+* tail, a floor from NB and NBL and a share that follows the pass current
+* The tail sets w_u, which must stay well below the Miller crossover at light load and 200 pF. The NB part
+* runs high at ff_hot and low at ss_cold, as the Miller crossover does, and the NBL part keeps a floor.
+xmtb tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a long NB unit, about 1.4 uA at tt
+xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.25 NBL units, 1.25 uA
 xmsp sense GATE VIN VIN sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one diode unit, 1/238 of the pass current
 xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 42 uA at 10 mA
 xmtt tail sense VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1/7 of the sense current, about 6 uA at 10 mA

@@ -324,7 +324,8 @@ def draw_ea(library):
     units = {
         "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
         "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmbn
-        "n_floor": ("nfet_01v8", "w 4.5 l 4"),               # xmtf
+        "n_floor": ("nfet_01v8", "w 2.5 l 4"),               # xmtf
+        "n_long": ("nfet_01v8", "w 2 l 8"),                  # xmtb
         "n_track": ("nfet_01v8", "w 1.4 l 1"),               # xmtt
         "n_sense": ("nfet_01v8", "w 5 l 1 nf 2"),            # xmsn
         "mirror": ("nfet_01v8", "w 3.5 l 0.875 nf 2"),       # xmmd, xmmo: four units each, interdigitated
@@ -366,7 +367,8 @@ def draw_ea(library):
     # Put the cascodes in the row above the mirror, and the mirror under the spines, to keep dm short
     rows = [
         [("pair", ground), ("pair", a), ("pair", b), ("pair", b), ("pair", a), ("pair", ground),
-         ("n_floor", n("tail", "NBL", "VSS", "VSS")), ("n_track", n("tail", "sense", "VSS", "VSS")),
+         ("n_long", n("tail", "NB", "VSS", "VSS")), ("n_floor", n("tail", "NBL", "VSS", "VSS")),
+         ("n_track", n("tail", "sense", "VSS", "VSS")),
          ("n_sense", n("sense", "sense", "VSS", "VSS", 2)), ("n_bias", n("pbl", "NB", "VSS", "VSS"))],
         [("stage2", n("GATE", "x", "s2", "VSS", 15))] * 4
         + [("mirror", ground), ("mirror", d), ("mirror", o), ("mirror", o), ("mirror", d),

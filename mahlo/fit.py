@@ -29,11 +29,11 @@ NODES = {
 KEYS = ("id", "gm", "gmbs", "gds", "vdsat", "cgg")
 
 # transistors that the fit reads, found by the nets on their terminals: cell, gate or gates, drain and source
-# The tail is a floor on NBL and a share on the pass current's sense diode, and the fit reads their sum.
+# The tail is a floor on NB and NBL and a share on the pass current's sense diode, and the fit reads their sum.
 ROLES = {
     "input": ("mahlo_ea", "inp", {"fm", "tail"}),
     "input_out": ("mahlo_ea", "inn", {"fo", "tail"}),
-    "tail": ("mahlo_ea", ("nbl", "sense"), {"tail", "vss"}),
+    "tail": ("mahlo_ea", ("nb", "nbl", "sense"), {"tail", "vss"}),
     "cascode": ("mahlo_ea", "pc", {"dm", "fm"}),
     "cascode_out": ("mahlo_ea", "pc", {"x", "fo"}),
     "mirror": ("mahlo_ea", "dm", {"dmd", "sm"}),

@@ -166,7 +166,8 @@ NETLIST = """* test cells
 .subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL
 X1 tail INP fm VSS sky130_fd_pr__nfet_01v8 w=10 l=1
 X2 fo INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1
-xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 $ tail floor
+xmtb tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 $ tail floor from NB
+xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 $ tail floor from NBL
 xmtt VSS sense tail VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 $ tail share
 xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1
 X3 dm PC fm VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5
@@ -193,7 +194,8 @@ def test_transistors_are_found_by_their_nets(tmp_path):
     found = fit.transistors(netlist)
     assert found["stage2"] == [("xdut.xea.x7", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.x8", "sky130_fd_pr__nfet_01v8")]
     assert found["input"] == [("xdut.xea.x1", "sky130_fd_pr__nfet_01v8")]
-    assert found["tail"] == [("xdut.xea.xmtf", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.xmtt", "sky130_fd_pr__nfet_01v8")]
+    assert found["tail"] == [("xdut.xea.xmtb", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.xmtf", "sky130_fd_pr__nfet_01v8"),
+                             ("xdut.xea.xmtt", "sky130_fd_pr__nfet_01v8")]
     assert found["standing"] == [("xdut.xea.x10", "sky130_fd_pr__pfet_01v8")]
     assert found["pass"] == [("xdut.xpass.xmp", "sky130_fd_pr__pfet_01v8")]
     assert fit.vector(*found["pass"][0], "gm") == "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]"

@@ -142,6 +142,31 @@ These attempts were run with `signoff sim signoff/mahlo.toml loop` at tt and ff_
 
 More degeneration in the second stage flattens its gm over load and gains about 10 degrees at tt, but at ss_hot and 10 mA it lifts X until the output cascode leaves saturation, and PSRR at 10 kHz falls below its limit. A smaller tail current lowers the unity-gain frequency and closes every corner above 48 degrees, but the first-stage loads' noise, divided by gm1, takes the output noise past 80 uVrms. Cc and C_X move the two ends against each other. The circuit as drawn is kept, since it holds every binding row, and the row phase_margin_pll_range stays open with its best figure, 41.7 degrees at ff_hot with 30 pF. The range stated in the datasheet is the one that the schematic supports. With 45 and 55 pF the extracted core reads 44.6 and 46.4 degrees at tt and 45.1 and 45.5 at ff_hot.
 
+## PLL decoupling from 1 to 200 pF
+With 1 pF of PLL decoupling the Miller loop failed at 10 mA (35.5 degrees at tt, 34.0 at ff_hot), and with 200 pF the main loop failed at no load (41.6 and 30.0 degrees), on the extracted core. Its unity-gain frequency, gm1 / Cc, then sat near the Miller crossover, which is lowest at no load and 200 pF. The tail now follows the pass current over a floor referred to IBIAS, so w_u is low at light load and unchanged or higher at 10 mA, where the noise and PSRR rows are taken.
+
+Each attempt was run on a copy in which the extracted amplifier netlist, with the change written into it and an estimate of the new wiring, stands in for the schematic (`signoff sim signoff/mahlo.toml loop --at cpll=1p,200p` and `dc`). The margins are the least signed margin in degrees at 1 pF and 200 pF. Accuracy is the dc bench's worst error, nominal or over the samples named.
+
+| attempt | tt | ff_hot | other corners and rows |
+|---|---|---|---|
+| as drawn before: tail 5 uA from NB, C_X 1.5 pF | 35.5 / 41.6 | 34.0 / 30.0 | accuracy 1.41% over 30 samples |
+| tail from NB removed, 1 uA floor, tail share 0.1, C_X MIM 40 um | 56.1 / 72.8 | 51.2 / 73.1 | 56.7 or more at ss_hot and ss_cold; accuracy 7.9% nominal at ff_hot, 12.3% over samples |
+| 2.5 uA floor, share 0.07, C_X 40 um | 55.3 / 50.4 | 50.0 / 59.2 | accuracy 2.65% nominal at ff_hot |
+| as above with a 10 kOhm level shift at the mirror diode | 54.6 / 50.3 | 49.0 / 57.9 | accuracy 1.33% nominal, 2.02% over 6 samples at ff_hot |
+| share 0.14, 13.8 kOhm shift | 54.7 / 49.8 | 47.3 / 57.8 | accuracy 0.58% nominal, 1.69% over 6 samples at ff_hot |
+| as above, folding sources W 60 L 4 | | | accuracy 1.41% over 6 samples at ff_hot |
+| as above, 12.8 kOhm shift | 54.8 / 49.8 | 48.3 / 57.6 | 43.9 at ss_cold and 200 pF |
+| 2.25 uA floor, C_X 36 um | | 45.3 / 62.7 | 51.7 / 50.0 at ss_cold |
+| 2.5 uA floor, C_X 36 um | | 45.3 / 59.7 | 46.5 at ss_cold and 200 pF |
+| 2.25 uA floor, C_X 38 um | 53.3 / 54.4 | 47.0 / 61.7 | ss_cold 48.6 at 200 pF; noise 47.5 uVrms, PSRR 56.0 dB at ss_hot; accuracy 1.96% over 30 samples |
+| 2.0 uA floor, C_X 40 um | | 48.3 / 63.9 | 51.1 at ss_cold; accuracy 2.23% over 30 samples |
+| 2.5 uA floor, Cc 2.5 pF, C_X 45.5 um | 50.5 / 57.3 | 42.8 / 64.7 | |
+| 2.25 uA floor, C_X 38 um, mirror 6.2 kOhm, shift 15 or 17.4 kOhm | | | VOUT fell to 1.147 V and 0 V at ff_hot |
+| as above, shift 12.8 kOhm | | | accuracy nominal 1.189 to 1.197 V at ff_hot, 0.9% low |
+| as built: mirror 6.2 kOhm, shift 10.4 kOhm | 54.4 / 54.4 | 48.8 / 61.0 | 48.8 at ss_cold, 200 pF; noise 52.3 uVrms, PSRR 56.7 dB at ss_hot; Iq 290.2 uA; load step 101.9 mV at ss_cold; accuracy 1.74% over 30 samples |
+
+The first attempts failed on accuracy, not on the loop. With a small tail, the mirror's output device at X, which sits near 0.5 V at no load and ff_hot, saw 0.4 V less Vds than its diode, and its error was divided by a smaller gm1. A resistor between the mirror-side cascode's drain and the diode's drain lowers the diode's Vds to X's level. Too much shift put the diode in triode at ff_hot, where its Vgs is lowest, and the output collapsed. The random offset then dominated, since the folding sources' current error is also divided by the small gm1. Folding sources of four times the area cut it, and a lighter mirror degeneration gave the mirror's output device more Vds at ff_hot and 1.98 V, where the folding current is highest. The IBIAS-referred floor gives a larger gm1 at ss_cold than at ff_hot, so the floor is set by the main loop at ss_cold and 200 pF, and C_X by the Miller loop at ff_hot and 1 pF.
+
 ## Operating points through the transient fallback
 In the dc bench's first form, each of the 30 points was a cold operating point after `reset`, and one point at ss_cold converged only through ngspice's transient fallback, which can leave the ready delay and the holds unsettled. As one dc analysis with the default iteration limits, the point at 1.80 V and no load, right after 1.71 V and 10 mA, still fell back at tt. The points are now one dc analysis with itl1 and itl2 at 400, and the bench's post fails on any fallback. No point fell back in the 124 dc runs of the last `.ci/run`. The loop bench's operating point before the load kick at 10 uA also fell back at tt on the extracted core (`signoff run signoff/mahlo.toml` noted it). Raising itl1 to 400, in `.control` or as `.options` in the deck, did not remove it. `.options itl1=400 gmin=1e-13` did, at every corner, with the margins unchanged.
 
