@@ -18,6 +18,8 @@ CELSIUS = 273.15
 LOADS = ("0", "10u", "100u", "1m", "3m", "10m")
 REFERENCE_LOAD = "10m"
 AC_BAND = (10.0, 50e6)
+# largest offset between the amplifier input and VREF at an operating point whose loop closed at DC
+LOOP_CLOSED_V = 0.05
 R_REFERENCE = 10e3
 DIVIDER_DRIVE = 1.2
 EA = "xdut.xea"
@@ -130,6 +132,10 @@ def amplifier_deck(found):
         "* loop closed at DC through 1 MH, held at AC by 1 F",
         "lbreak fbd fba 1e6",
         "cbreak fba 0 1",
+        "",
+        "* shunt every node to ground by 1 TOhm, since at ss_hot and 100 uA gmin and source stepping failed and the",
+        "* transient operating point, in which the 1 F holds the amplifier input at 0 V, was taken",
+        ".options rshunt=1e12",
         "",
         ".control",
         "* input-referred noise at 10 mA",
@@ -649,6 +655,13 @@ def fit_card(folder, found, temperature):
         raise SystemExit(f"fit: the amplifier bench reported loads {sorted(values)}, expected {list(LOADS)}")
     points = {load: Point(values[load], found) for load in LOADS}
     reference = points[REFERENCE_LOAD]
+
+    # refuse an operating point in which the loop did not close at DC
+    for load in LOADS:
+        gap = points[load].node("fb") - points[load].node("vref")
+        if not abs(gap) < LOOP_CLOSED_V:
+            raise SystemExit(f"fit: at {load} the amplifier input sits {gap * 1e3:.1f} mV from VREF, so the loop did "
+                             f"not close at DC (VOUT {points[load].node('vout'):.3f} V)")
 
     # divider
     text = (folder / "divider.log").read_text()

@@ -147,9 +147,11 @@ module mahlo_ldo(VIN, VSS, VREF, VOUT);
         i_channel = ekv(V(VIN, gate), k_pass, vt_pass, slope_pass, theta_pass);
 
         // input pair, half its differential current on each side
-        // gm1 is fitted at the reference load's tail i_tail and follows the tail's current.
+        // gm1 is fitted at the reference load's tail i_tail and follows the tail's current. The share is
+        // bounded at four times the reference current, which keeps the operating-point search away from pass
+        // currents far outside the model's range; at ss_cold it otherwise found VOUT at 2.25 V.
         vd = V(VREF, VSS) - V(fb, VSS) + V(noise_in, VSS) - v_offset;
-        i_tail_now = i_tail_floor + tail_share * i_channel;
+        i_tail_now = i_tail_floor + tail_share * 4.0 * i_pass_reference * tanh(i_channel / (4.0 * i_pass_reference));
         i_half = 0.5 * i_tail_now * tanh(gm1 * vd / i_tail);
 
         // mirror side: Cc into the cascode's source, the cascode into the mirror diode
