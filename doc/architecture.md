@@ -9,7 +9,7 @@ This page follows the plan in the MAHLO architecture document and states where t
 | block | ports | content |
 |---|---|---|
 | mahlo_bias | VIN VSS IBIAS EN ENB NB PB NC PC NBL RDY | constant-gm beta multiplier (res_high_po), start-up kick from IBIAS switched off by a detector, RDY flag, IBIAS diode for the bleed (NBL), EN clamps |
-| mahlo_ea | VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB | folded cascode, second stage, diode, Cc, C_X, GATE and X hold switches |
+| mahlo_ea | VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL | folded cascode with a tail that follows the pass current, second stage, diode, Cc, C_X, GATE and X hold switches |
 | mahlo_pass | VIN GATE VOUT | pfet_01v8, W 1200 um, L 0.2 um |
 | mahlo_fb | VIN VSS VOUT FB SEL0..7 SELB0..7 | res_high_po string, 20 uA, eight taps with transmission gates |
 | mahlo_cout | VIN VSS VOUT NBL EN | 100 pF cap_mim_m3_1 and a 123 uA bleed mirrored from IBIAS, switched by EN |
@@ -17,13 +17,13 @@ This page follows the plan in the MAHLO architecture document and states where t
 
 ## Differences from the plan
 
-1. First-stage loads are resistor-degenerated instead of large low-gm/ID devices. The PMOS folding sources (30 uA each) carry 5.2 kOhm of res_high_po to VIN and the NMOS mirror (27 uA a side) 8.2 kOhm to VSS, all 2.85 um wide, one of the kit's characterised widths, for matching. Degeneration cuts the devices' flicker by (1 + gm R) squared, so the mirror can be small (24.5 um2 a device, W 28 um, L 0.875 um) and its pole, near 50 MHz at tt, sits above the Miller loop crossover. A smaller mirror raises that pole further but its flicker then sets the noise (77 uVrms at ss_hot with 18 um2). The wide mirror keeps its diode low enough at ff_hot for the mirror-side cascode to stay saturated. The folding-source gates come from a local degenerated PMOS diode fed by one NB unit.
+1. First-stage loads are resistor-degenerated instead of large low-gm/ID devices. The PMOS folding sources (30 uA each, W 60 um, L 4 um, 240 um2 for matching) carry 5.2 kOhm of res_high_po to VIN and the NMOS mirror (about 28 uA a side) 6.2 kOhm to VSS, all 2.85 um wide, one of the kit's characterised widths, for matching. Degeneration cuts the devices' flicker by (1 + gm R) squared, so the mirror can be small (24.5 um2 a device, W 28 um, L 0.875 um) and its pole, near 50 MHz at tt, sits above the Miller loop crossover. A smaller mirror raises that pole further but its flicker then sets the noise (77 uVrms at ss_hot with 18 um2). The wide mirror keeps its diode low enough at ff_hot for the mirror-side cascode to stay saturated. A 10.4 kOhm resistor between dm and the diode's drain lowers the diode's Vds by about 0.3 V, to the level of X at light load, so that the mirror's two devices see about the same Vds. Without it the output device saw 0.4 V less than its diode at no load and ff_hot, which cost about 0.9% of accuracy once the tail was made small at light load. The folding-source gates come from a local degenerated PMOS diode fed by one NB unit.
 2. The PMOS cascode gate PC is a low voltage (0.05 to 0.15 V) above VSS, because pfet_01v8 needs a Vsg of 0.85 to 1.11 V across the corners. The folding nodes then sit 0.35 V or more below VIN at 1.62 V.
-3. The tail carries 5 uA (one NB unit), so gm1 is about 56 uS, and Cc is 2 pF. The main loop crosses 0 dB at 3.0 to 3.5 MHz at tt and at 4.4 to 5.1 MHz at ff_hot.
+3. The tail follows the pass current. A long NB unit (W 2 um, L 8 um) and 1.25 NBL units give a floor of 2.5 uA at ss_cold, 2.9 uA at tt and 3.5 uA at ff_hot (fit bench of the model, extracted core), and a sense copy of one diode unit (W 5 um, L 0.2 um, 1/238 of the pass device, gate on GATE) feeds a diode whose mirror adds one seventh of its current, about 6 uA at 10 mA. The main loop then crosses 0 dB near 2.0 MHz at no load and 4.7 MHz at 10 mA at tt (Cc 2 pF, 50 pF of PLL decoupling), so it stays below the Miller crossover at light load and 200 pF of PLL decoupling, and keeps its gain at 10 mA, where noise and PSRR are taken. The NB part runs high at ff_hot and low at ss_cold, as the Miller crossover does, which the IBIAS part alone would not.
 4. The cascodes carry 26 uA each at a gm of about 0.41 mS, so that the pole gm_cas / (Cc + C_fm) lies near 36 MHz at tt and 26 MHz at the slow corners.
 5. The pass device is 1200 um wide and the diode 85 um (N = 14), both at L 0.2 um. At L 0.15 um the drain-induced barrier lowering made the ratio follow the difference between the pass device's Vds (VIN - VOUT) and the diode's (its Vsg), from 6.3 at ss_cold to 32 at ff_hot. At L 0.2 um it stays within 10 to 17 at every corner and load. At no load the diode carries the bleed and divider current over the ratio, about 11 uA, which sets the GATE pole near f_T(pass) / N (15 MHz at ff_hot, the lowest).
 6. A PMOS current source (60 uA, twelve PB units) feeds the GATE node beside the diode. Its current flows through the second-stage device but not through the diode, so it raises the second stage's gm at no load without adding pass current. The pass device turns off only when the second stage carries less than this current, so the second stage (W 600 um, L 0.5 um) is long enough to stay below it with X at its floor at ff_hot. Its source carries 0.19 kOhm, which flattens its gm over load. The standing current lifts its gm at light load, which narrows the spread of the Miller loop crossover over load from about 4 to 3.5.
-7. X carries a 1.5 pF MIM capacitor to VSS beside the second-stage gate, which sets the Miller loop crossover together with the second stage's gate.
+7. X carries a MIM capacitor of about 3 pF (38 um square) to VSS beside the second-stage gate, which sets the Miller loop crossover together with the second stage's gate. It is sized for 1 pF of PLL decoupling at ff_hot, where the Miller loop meets the GATE pole at light load.
 8. While RDY is low or EN is low, GATE is held at VIN and X is held at VSS. RDY is delayed by about 5 us inside the amplifier before the hold is released, so that the folding nodes settle first and the second stage starts from off.
 9. The top level brings the two loop break points out in a wiring-only subcircuit (mahlo_open, with the divider tap, the amplifier input and the Miller capacitor's top plate as ports). The regulator itself (mahlo) ties them together.
 10. Cc's top plate (c0) is on fm and its bottom plate (c1) on CC, which the top level ties to VOUT, so the bottom plate's parasitic loads VOUT and not the folding node.
@@ -31,16 +31,17 @@ This page follows the plan in the MAHLO architecture document and states where t
 
 ## Budgets as built
 
-Figures are from the schematic, at tt unless a corner is named. The margins and crossovers come from `signoff sim signoff/mahlo.toml loop` at each corner.
+Figures are from the extracted core (mahlo_ea and mahlo_bias from their layouts), at tt unless a corner is named, from the `signoff run signoff/mahlo.toml` of `make signoff` on this version (2026-12-25). The crossovers come from its loop bench with the bench's 50 pF of PLL decoupling.
 
 | quantity | value |
 |---|---|
-| quiescent current, no load | 289.4 uA (signoff sim iq at tt on the schematic): bias about 14, first stage 65, second stage 71, bleed 123, divider 20 uA |
+| quiescent current, no load | 290.2 uA, of which the bleed is 123 uA and the divider 20 uA |
 | divider | 60 kOhm, Thevenin at FB about 12 kOhm |
-| main loop crossover | 3.0 to 3.5 MHz over load |
-| Miller loop crossover | 7.0 MHz at no load to 25 MHz at 10 mA |
-| phase margin, least of both loops | 49.4 degrees at tt, 50.4 at ss_cold, 50.4 at ss_hot, 49.1 at ff_hot |
-| PLL decoupling supported | 30 to 70 pF behind the 2 Ohm grid |
+| first-stage tail | 2.9 uA at no load to 8.8 uA at 10 mA (2.5 to 7.9 uA at ss_cold, 3.5 to 9.9 uA at ff_hot) |
+| main loop crossover | 1.96 MHz at no load to 4.69 MHz at 10 mA |
+| Miller loop crossover | 4.86 MHz at no load to 16.0 MHz at 10 mA |
+| phase margin, least of both loops | 64.6 degrees at tt, 64.0 at ss_cold, 64.2 at ss_hot, 60.6 at ff_hot |
+| PLL decoupling supported | 1 to 200 pF behind the 2 Ohm grid, 48.8 degrees or more at every corner |
 
 ## Miller loop budget
 
@@ -56,24 +57,24 @@ where gm5 = gm / (1 + (gm + gmb) R5) is the second stage's transconductance with
 
 f_M must stay well below all three, and well above the main loop's crossover (near gm1 / (2 pi Cc)), because f_M is also the main loop's second pole. gm5 rises about three times from no load to 10 mA, so f_M does too. The cascode and mirror poles bound it at 10 mA, and the GATE pole and the main loop bound it at no load, where the GATE pole is lowest at ff_hot. f_M falls as 1/Cout, so the PLL decoupling moves it at every load.
 
-`mahlo/poles.py` prints these terms from the operating point at loads of 0, 100 uA, 1 mA and 10 mA (`signoff sim signoff/mahlo.toml poles --corner tt --schematic`). The table compares them with the loop bench's crossings. The estimate of f_M reads 10 to 25% above the measured crossing, since the three poles already lower the gain there.
+`mahlo/poles.py` prints these terms from the operating point at loads of 0, 100 uA, 1 mA and 10 mA (`signoff sim signoff/mahlo.toml poles --corner C --at cpll=50p --schematic`; the bench reads device names of the schematic, so it runs on the schematic). The table compares them with the loop bench's crossings on the extracted core (`make signoff`). The estimate of f_M reads 20 to 45% above the measured crossing, since the three poles already lower the gain there, and the layout adds capacitance at X.
 
 | corner | load | f_M estimate | Miller loop crossing | main loop crossing | f_cas | f_mir | f_gate |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 8.2 | 7.0 | 3.5 | 36 | 49 | 20 |
-| tt | 100 uA | 9.8 | 8.6 | 3.4 | 36 | 49 | 35 |
-| tt | 10 mA | 27.7 | 25.1 | 3.1 | 36 | 49 | 550 |
-| ss_cold | 0 | 6.5 | 5.7 | 2.5 | 27 | 42 | 28 |
-| ss_cold | 100 uA | 7.8 | 7.0 | 2.4 | 27 | 42 | 47 |
-| ss_cold | 10 mA | 23.2 | 19.8 | 2.1 | 26 | 42 | 610 |
-| ss_hot | 0 | 6.7 | 5.6 | 2.5 | 26 | 41 | 17 |
-| ss_hot | 100 uA | 8.0 | 6.7 | 2.4 | 26 | 41 | 29 |
-| ss_hot | 10 mA | 22.8 | 18.9 | 2.1 | 26 | 42 | 480 |
-| ff_hot | 0 | 9.9 | 7.8 | 5.1 | 51 | 55 | 15 |
-| ff_hot | 100 uA | 12.1 | 9.9 | 5.0 | 51 | 55 | 24 |
-| ff_hot | 10 mA | 32.4 | 29.4 | 4.4 | 51 | 56 | 480 |
+| tt | 0 | 6.0 | 4.9 | 2.0 | 38 | 60 | 20 |
+| tt | 1 mA | 11.1 | 9.5 | 2.3 | 38 | 60 | 136 |
+| tt | 10 mA | 19.3 | 16.0 | 4.7 | 34 | 59 | 550 |
+| ss_cold | 0 | 4.5 | 3.9 | 1.7 | 27 | 52 | 28 |
+| ss_cold | 1 mA | 9.3 | 8.1 | 2.0 | 27 | 52 | 171 |
+| ss_cold | 10 mA | 16.0 | 12.4 | 4.1 | 24 | 50 | 610 |
+| ss_hot | 0 | 4.8 | 3.8 | 1.4 | 27 | 52 | 17 |
+| ss_hot | 1 mA | 8.9 | 7.5 | 1.6 | 27 | 51 | 115 |
+| ss_hot | 10 mA | 15.6 | 12.1 | 3.2 | 24 | 50 | 484 |
+| ff_hot | 0 | 7.8 | 5.7 | 2.2 | 53 | 69 | 15 |
+| ff_hot | 1 mA | 13.4 | 11.3 | 2.5 | 53 | 69 | 99 |
+| ff_hot | 10 mA | 23.0 | 19.7 | 5.0 | 50 | 69 | 479 |
 
-All frequencies are in MHz, from the schematic with the bench's 50 pF of PLL decoupling. The estimates come from the poles bench and the crossings from the loop bench at the same corner. The least margins are the Miller loop at 10 mA (49.4 degrees at tt, 49.8 at ff_hot) and the main loop at no load at ff_hot (49.1 degrees), where f_M is only 1.5 times the main loop's crossover.
+All frequencies are in MHz, with the bench's 50 pF of PLL decoupling. With 50 pF the least margin is 60.6 degrees or more at every corner, at the Miller loop at no load, where f_gate is lowest.
 
 The poles bench also prints the pass-to-diode current ratio:
 
@@ -86,11 +87,32 @@ The poles bench also prints the pass-to-diode current ratio:
 
 The first cut had N = 12 at L 0.15 um. With the ratio held, the second stage carries less current at 10 mA, and the output cascode xmco keeps 103 mV above Vdsat at ss_hot and 10 mA (20 mV in the first cut).
 
-## PLL decoupling and layout parasitics
+## PLL decoupling from 1 to 200 pF
 
-The loop holds 45 degrees with 30 to 70 pF of PLL decoupling behind the 2 Ohm grid, which the row phase_margin_pll_range checks at every corner. The least margins at the ends were 45.7 (tt), 46.9 (ss_cold), 46.9 (ss_hot) and 45.5 degrees (ff_hot) at 30 pF, all at the Miller loop and 10 mA, and 52.6, 53.6, 53.6 and 45.5 degrees at 70 pF, where ff_hot is limited by the main loop at no load (`signoff sim signoff/mahlo.toml loop --corner C --at cpll=30p`, on the schematic). With 10 pF the Miller loop fell to 38.4 degrees at tt, and with 80 pF the main loop fell to 43.9 degrees at ff_hot, so you must keep the PLL domain's decoupling within this range.
+The PLL domain's own decoupling, behind 2 Ohm of grid, adds to the 100 pF output capacitor, so C_out runs from 101 to 300 pF over the supported range. It moves f_M at every load, and the two ends fail in different loops.
 
-With 0.14 pF added at fm, 0.15 pF at GATE and 30 fF at dm, as the layout was expected to add, the least margin was 46.2 degrees at tt and 46.5 at ff_hot (loop bench on a copy of the schematic with these capacitors, 50 pF of PLL decoupling). On the extracted core the loop bench (`signoff run signoff/mahlo.toml` in `.ci/run` on a clean clone) reads 45.6 degrees at tt, 46.7 at ss_cold, 47.0 at ss_hot and 46.2 at ff_hot with 50 pF, but only 41.7 to 43.2 degrees with 30 pF and 42.8 degrees at ff_hot with 70 pF. The range row therefore stays open on the extracted core, and the attempts to widen it are in the failure notes.
+At no load and 200 pF, f_M is lowest, and it is the main loop's second pole. The main loop crosses near
+
+    f_u = beta gm1 / (2 pi Cc),  with gm1 = I_tail / (2 n U_T) in weak inversion
+
+and it holds its margin while f_M(0, 200 pF) stays above about 1.3 f_u(0). With 1 pF and 10 mA, f_M is highest, and it must stay below the cascode and mirror poles. With 1 pF at light load, it must stay below f_gate, which is lowest there. Between the two ends f_M spreads by
+
+    f_M(10 mA, 1 pF) / f_M(0, 200 pF) = (gm5(10 mA) / gm5(0)) (C_out(200 pF) / C_out(1 pF))
+
+which the poles bench puts at 9.5 at tt (2.9 from gm5 and 3.0 from C_out). With f_M(10 mA, 1 pF) held at f_cas / 1.2, f_u(0) may be at most f_cas / (1.56 x 9.5), about 2.3 MHz at tt, 1.6 MHz at ss_cold and 1.7 MHz at ss_hot (estimates). A tail of constant current would hold f_u there at 10 mA too, where the noise and PSRR rows are taken, so the tail follows the pass current: with 50 pF, f_u is 2.0 to 2.2 MHz at no load and 4.7 to 5.0 MHz at 10 mA at tt and ff_hot. C_X at 3 pF holds f_M at 10 mA and 1 pF below f_cas, and at light load below f_gate. The floor of the tail is partly from NB, which runs low at ss_cold and high at ff_hot, as f_M(0) does.
+
+The table compares the poles bench (schematic, estimates) with the loop bench on the extracted core (`make signoff`). f_u is beta gm1 / (2 pi Cc) at no load, with beta = 0.75.
+
+| corner | f_u(0) estimate / crossing at 200 pF | f_M(0, 200 pF) estimate / crossing | least margin at 200 pF | f_M(10 mA, 1 pF) estimate / crossing | f_cas at 10 mA, f_gate at no load | least margin at 1 pF |
+|---|---|---|---|---|---|---|
+| tt | 2.07 / 1.77 | 3.01 / 2.56 | 51.5, main loop at no load | 28.7 / 21.0 | 34, 20 | 54.5, Miller loop at no load |
+| ss_cold | 1.86 / 1.54 | 2.36 / 2.10 | 50.0, main loop at no load | 22.9 / 15.5 | 24, 28 | 57.4, Miller loop at 3 mA |
+| ss_hot | 1.43 / 1.27 | 2.50 / 2.10 | 56.3, main loop at no load | 22.3 / 15.3 | 24, 17 | 55.0, Miller loop at no load |
+| ff_hot | 2.29 / 2.01 | 3.75 / 2.97 | 51.9, main loop at no load | 35.6 / 27.2 | 50, 15 | 48.8, Miller loop at 10 uA |
+
+Frequencies are in MHz and margins in degrees. The ends read 35.5 and 41.6 degrees at tt and 34.0 and 30.0 at ff_hot before this change (design review, finding M1). The loop bench at 1, 20, 50, 100, 200 and 500 pF at tt and ff_hot (`make decap`) shows the main loop falling below 45 degrees between 200 and 500 pF (37.5 degrees at tt with 500 pF), so 500 pF needs a lower f_u at no load or a higher f_M there. The attempts that led to this circuit are in the failure notes, section "PLL decoupling from 1 to 200 pF".
+
+The price is speed at light load. C_X at 3 pF halves the Miller loop's crossover there, and the peak deviation for a 0.1 to 10 mA load step with 1 us edges and 50 pF rose from 65.5 to 128.1 mV at ss_hot, past the 120 mV of the stretch row.
 
 ## Drawn core
 
@@ -98,7 +120,7 @@ The amplifier and the bias block are drawn by `layout/core.py` (`make layout`), 
 
 | block | size | area | devices |
 |---|---|---|---|
-| mahlo_ea | 132.6 x 176.2 um | 23,368 um2 | 36 after LVS merges fingers and drops dummies |
+| mahlo_ea | 153.6 x 177.9 um | 27,324 um2 | 55 after LVS merges fingers and drops dummies |
 | mahlo_bias | 103.1 x 151.3 um | 15,600 um2 | every device of the schematic |
 
 Areas are from the lvs check of `signoff run signoff/core.toml`. The amplifier holds these arrangements:
@@ -107,11 +129,12 @@ Areas are from the lvs check of `signoff run signoff/core.toml`. The amplifier h
 - The folding sources and the mirror are interdigitated with dummies at each end, at even finger counts, and the matched resistor pairs are interleaved with dummies.
 - xrfm, xrfo and xrbp take VIN from a star of their own, which carries no second-stage or pass current, and the mirror resistors return to VSS apart from xr5.
 - Cc's top plate is on fm and its bottom plate on CC, with nothing at VIN under it.
-- The folding and cascode row sits directly above the mirror row, which keeps the mirror node dm at 52 fF.
+- The folding and cascode row sits directly above the mirror row, which keeps the mirror node dm at 57 fF.
+- The tail's NB, NBL and sense devices sit at the end of the input pair's row, the sense pfet beside the diode's seventeen units, and the level-shift resistor xrsd in four legs in the resistor row.
 
 In the bias block the multiplier's PMOS mirror is interdigitated (A B A B B A B A) with dummies, and xcore_n1 sits between the four units of xcore_n2. The 3 MOhm PC filter resistor is folded into 101 legs, and the 8 pF MOS capacitor sits in an n-well of its own at VSS.
 
-Magic's capacitance extraction (`signoff extract signoff/core.toml mahlo_ea`, summing every capacitor on a net) puts 140 fF on fm (88 fF of it between Cc's plates, beside the device), 52 fF on dm, 262 fF on GATE, 199 fF on X and 134 fF on CC. PC couples 2.2 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
+Magic's capacitance extraction (`signoff extract signoff/core.toml mahlo_ea`, summing every capacitor on a net) puts 149 fF on fm, 57 fF on dm, 24 fF on dmd, 270 fF on GATE, 267 fF on X, 136 fF on CC, 32 fF on the tail and 42 fF on the sense node. PC couples 2.2 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
 
 ## Corners, benches and rows
 
@@ -119,7 +142,7 @@ The corners and rows are those of the plan: tt, ss_cold, ss_hot and ff_hot, with
 
 ## Verilog-A model
 
-The model `mahlo_ldo` (model/mahlo.va, compiled by OpenVAF with `make model`) has the regulator's four pins VIN, VSS, VREF and VOUT and follows the circuit's structure. The input pair is a tanh of its tail current. The mirror side carries Cc into the cascode's source, the cascode into the mirror diode and the mirror onto X, and the cascode's current stops at minus its bias, as it does when VOUT falls fast. X has its capacitance, an output conductance that rises toward the mirror's floor and a clamp at both ends of its range. The degenerated second stage, the diode, the standing current and the pass device follow a weak-to-strong-inversion law fitted to their operating points, and the pass device's output conductance follows its current. The supply reaches the first stage through the cascode's body at VIN, a current common to both folding nodes and a current into X alone. The card also holds the divider, the 100 pF output capacitor with the wiring at VOUT, and the bleed. The noise is referred to the amplifier's input as a white floor plus a flicker term with its own exponent, and the divider's thermal noise.
+The model `mahlo_ldo` (model/mahlo.va, compiled by OpenVAF with `make model`) has the regulator's four pins VIN, VSS, VREF and VOUT and follows the circuit's structure. The input pair is a tanh of its tail current, which is a fitted floor plus a share of the pass current, and gm1 follows the tail. The mirror side carries Cc into the cascode's source, the cascode into the mirror diode and the mirror onto X, and the cascode's current stops at minus its bias, as it does when VOUT falls fast. X has its capacitance, an output conductance that rises toward the mirror's floor and a clamp at both ends of its range. The degenerated second stage, the diode, the standing current and the pass device follow a weak-to-strong-inversion law fitted to their operating points, and the pass device's output conductance follows its current. The supply reaches the first stage through the cascode's body at VIN, a current common to both folding nodes and a current into X alone. The card also holds the divider, the 100 pF output capacitor with the wiring at VOUT, and the bleed. The noise is referred to the amplifier's input as a white floor plus a flicker term with its own exponent, and the divider's thermal noise.
 
 `python3 -m mahlo.model` (the model bench, `make fit` for every corner) fits every parameter at the corner from two block benches on the netlist under test, normally the extracted core:
 
