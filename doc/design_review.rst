@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. A second reading of the plan gave four more cases (S1 to S4), and the circuit as built, which differs from the plan, was read once more by one reader with only the specification and the as-built plan (F1 onwards). The first cut was then reviewed with its measurements (K1 to K7). Each finding has a test or run that covers it. The results column says what that run showed on the schematic at the corners named, with the run that made it.
+The plan was reviewed before design work by readers who had only the requirements and the plan. A second reading of the plan gave four more cases (S1 to S4), and the circuit as built, which differs from the plan, was read once more by one reader with only the specification and the as-built plan (F1 onwards). The first cut was then reviewed with its measurements (K1 to K7), the built specification with its extracted core (M1 to M7), and the tail that follows the pass current by one more reader (T1 to T7). Each finding has a test or run that covers it, except those named as later work or as not run. The results column says what that run showed on the schematic at the corners named, with the run that made it.
 
 Findings of the first review
 ----------------------------
@@ -227,13 +227,13 @@ Results on the extracted core come from runs in which mahlo_ea and mahlo_bias ar
      - risks phase_margin with a real PLL
      - The datasheet states a supported range of 30 to 70 pF, and the own row phase_margin_pll_range runs the loop bench at both ends at every corner.
      - loop bench with cpll at 30 and 70 pF at every corner
-     - 45.5 degrees or more on the schematic, but 41.7 degrees at ff_hot and 41.8 at tt with 30 pF, and 42.8 at ff_hot with 70 pF, on the extracted core. Open after the attempts in the failure notes.
+     - 45.5 degrees or more on the schematic, but 41.7 degrees at ff_hot and 41.8 at tt with 30 pF, and 42.8 at ff_hot with 70 pF, on the extracted core. The range is now 1 to 200 pF (finding M1).
    * - K5
      - One dc point converged only through ngspice's transient fallback.
      - risks vout_accuracy
-     - The 30 points are one dc analysis, each started from the point before, with raised iteration limits. The bench's post counts the points that needed gmin stepping and fails on any transient fallback.
+     - The 30 points are held in one staircase transient that starts unpowered (finding M2). The bench's post fails on any transient fallback and on a hold that has not settled.
      - dc bench at every corner with 30 samples; pytest cases in test_post.py
-     - No point falls back at any corner or sample (dc_transient_points = 0 in every run).
+     - No run falls back and no point steps gmin (dc_transient_points = 0 in every run of the signoff run named in the datasheet).
    * - K6
      - Layout moves the figures with least margin: shared VIN and VSS returns, Cc's bottom plate on fm, GATE wiring, a thin PSRR margin.
      - risks vout_accuracy, phase_margin, psrr_10k
@@ -246,6 +246,92 @@ Results on the extracted core come from runs in which mahlo_ea and mahlo_bias ar
      - Pass device and diode at L 0.2 um (W 1200 and 85 um, N = 14).
      - poles bench at every corner, which prints the pass-to-diode ratio at 0, 1 and 10 mA; psrr bench at ss_hot
      - The ratio stays within 9.8 to 16.7 over every corner and load, xmco keeps 103 mV above Vdsat at ss_hot and 10 mA, and PSRR at 10 kHz is 45.0 dB at ss_hot on the schematic.
+
+Findings of the review of the drawn core and the model
+------------------------------------------------------
+
+The built specification was reviewed with its extracted core, its failure notes and one clean-clone CI run. Findings M1 and M2 concern this step. M3 to M7 concern the trim search and the protection that come later, and each will be covered by the part that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - M1
+     - Both loops held 45 degrees only from about 45 to 55 pF of PLL decoupling. With 1 pF the Miller loop read 35.5 degrees at tt and 34.0 at ff_hot at 10 mA, and with 200 pF the main loop read 41.6 and 30.0 degrees at no load, on the extracted core.
+     - risks phase_margin in every real PLL domain
+     - The first-stage tail follows the pass current over a floor from NB and NBL, C_X is 3 pF, the folding sources are four times larger, the mirror's degeneration is 6.2 kOhm and a resistor shifts the mirror diode's drain down. The two ends are written as equations in the as-built architecture, section "PLL decoupling from 1 to 200 pF".
+     - the own row phase_margin_pll_range, loop bench with 1 and 200 pF at every corner on the extracted core; `make decap` at tt and ff_hot from 1 to 500 pF
+     - 54.5, 57.4, 55.0 and 48.8 degrees with 1 pF and 51.5, 50.0, 56.3 and 51.9 degrees with 200 pF at tt, ss_cold, ss_hot and ff_hot, and 60.6 degrees or more with 50 pF (the signoff run named in the datasheet). With 500 pF the main loop reads 37.5 degrees at tt. The attempts are in the failure notes.
+   * - M2
+     - Every point of the dc bench's sweep went through gmin stepping on the extracted core, 195 to 354 s a sample in CI.
+     - risks every landing
+     - In ngspice's hsa mode, which the sign-off tool sets, a dc analysis solves each point from the junction start. The 30 points are now held one after the other in one transient, which starts unpowered and ramps VIN as at start-up. CI prints each configuration's run time beside make test's.
+     - dc bench at tt before and after; `.ci/run`
+     - 45.4 s before and 7.7 s after at tt (`signoff sim signoff/mahlo.toml dc --corner tt --samples 0 -j 1`, failure notes). `signoff run signoff/mahlo.toml` with 120 dc runs took 520 s in `make signoff` on 8 cores.
+
+Findings of the review of the tail that follows the pass current
+----------------------------------------------------------------
+
+The change of architecture for M1 was read after its first build by one reviewer who had only the specification and the plan, with a description of the change and its first figures, and who worked by hand estimate. The reviewer's brief left out the project's working rules and house style by mistake. The review came after the first build, not before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - T1
+     - The floor comes through NBL, which 1 uA charges, and while GATE is held at VIN the sense share is zero, so the tail may be near zero when GATE is released after a late IBIAS or an EN toggle.
+     - risks startup rows
+     - None needed so far. RDY waits for IBIAS, and the amplifier waits about 5 us more before it releases GATE.
+     - rows enable_overshoot, late_bias_overshoot and vout_without_ibias at every corner on the extracted core
+     - 0.39% and 0.43% at worst (ss_cold) against 5%, and 73 uV with IBIAS absent (ff_hot), in the signoff run named in the datasheet.
+   * - T2
+     - With a small tail, the folding sources' and the mirror's current errors over gm1 set a larger random offset at no load, and the worst of 30 samples may understate the spread.
+     - risks vout_accuracy
+     - Folding sources of 240 um2, and a floor partly from NB, which is larger at ff_hot, where the offset is largest.
+     - dc bench with 30 samples at every corner; dc bench at ff_hot with 200 samples
+     - 1.351% at worst over 30 samples (ff_hot) in the signoff run named in the datasheet. With 200 samples at ff_hot the worst was 1.593% and the second 1.428%, and no sample passed 2% (`signoff sim signoff/mahlo.toml dc --corner ff_hot --samples 200`, extracted core).
+   * - T3
+     - The floor's IBIAS part gives gm1 as 1/T, so slow transistors at -20 C with low MIM capacitance could lower the 200 pF margin by about 4 degrees.
+     - risks phase_margin_pll_range
+     - The floor is partly from NB, which runs low at ss_cold.
+     - loop bench at such a corner
+     - Not run. The configuration's corners are the specification's four, and a corner of slow transistors with low capacitors is not among them.
+   * - T4
+     - During the start-up ramp at 10 mA the pass device is in triode, and the saturated sense copy may carry far more than its share, which may starve the folding nodes.
+     - risks startup_overshoot
+     - None needed so far.
+     - startup bench at no load and 10 mA at every corner
+     - 0.72% overshoot at worst (ff_hot) against 5%, and 0.0017% settling error, in the signoff run named in the datasheet.
+   * - T5
+     - The sense ratio and the tail mirror spread with mismatch and Vds, so the tail at 10 mA may be 30 to 40% high.
+     - risks the main loop at 10 mA with 200 pF
+     - None needed. The least margin with 200 pF is at no load.
+     - loop bench with the tail share 43% higher, at ss_cold and tt with 200 pF
+     - 49.7 and 51.2 degrees against 50.3 and 51.8 with the nominal share, on a copy in which the extracted amplifier of the first drawing with this change written into it stands in for the schematic.
+   * - T6
+     - The level shift could put the mirror diode near triode, where dm's impedance rises and the mirror pole falls.
+     - note
+     - The shift is 10.4 kOhm. 12.8 kOhm and more collapsed VOUT at ff_hot (failure notes).
+     - headroom bench at ff_hot and ss_cold at 10 mA, schematic
+     - The diode xmmd keeps 0.18 V above Vdsat at ff_hot and 0.45 V at ss_cold (`signoff sim signoff/mahlo.toml headroom --schematic`).
+   * - T7
+     - The first stage's noise over gm1 rises at light load, where the tail is small, while the noise row is taken at 10 mA.
+     - note for the datasheet
+     - The datasheet gives the noise against load.
+     - noise bench at 0, 100 uA, 1, 3 and 10 mA at tt and ss_hot
+     - 122.4, 119.4, 100.5, 78.5 and 51.9 uVrms at ss_hot, and 108.0, 105.3, 88.9, 70.1 and 46.9 at tt (`signoff sim signoff/mahlo.toml noise --at iload=...`, extracted core). With the tail of 5 uA from NB the noise was 69.9 uVrms at ss_hot at every load.
 
 Planted faults
 --------------

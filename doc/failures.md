@@ -163,9 +163,13 @@ Each attempt was run on a copy in which the extracted amplifier netlist, with th
 | 2.5 uA floor, Cc 2.5 pF, C_X 45.5 um | 50.5 / 57.3 | 42.8 / 64.7 | |
 | 2.25 uA floor, C_X 38 um, mirror 6.2 kOhm, shift 15 or 17.4 kOhm | | | VOUT fell to 1.147 V and 0 V at ff_hot |
 | as above, shift 12.8 kOhm | | | accuracy nominal 1.189 to 1.197 V at ff_hot, 0.9% low |
-| as built: mirror 6.2 kOhm, shift 10.4 kOhm | 54.4 / 54.4 | 48.8 / 61.0 | 48.8 at ss_cold, 200 pF; noise 52.3 uVrms, PSRR 56.7 dB at ss_hot; Iq 290.2 uA; load step 101.9 mV at ss_cold; accuracy 1.74% over 30 samples |
+| mirror 6.2 kOhm, shift 10.4 kOhm | 54.4 / 54.4 | 48.8 / 61.0 | 48.8 at ss_cold, 200 pF; noise 52.3 uVrms, PSRR 56.7 dB at ss_hot; Iq 290.2 uA; load step 101.9 mV at ss_cold; accuracy 1.74% over 30 samples, and 1.997% when built and drawn |
+| as above, floor from NB alone, W 0.9 um L 2 um | 54.5 / 59.5 | 48.7 / 51.3 | at ss_hot the Miller loop's gain at no load never reached 0 dB; accuracy 1.46% over 30 samples |
+| floor of a quarter NB unit (W 0.5 um L 2 um) and 1 uA from NBL | 54.4 / 58.4 | 48.7 / 55.7 | 55.0 / 63.7 at ss_hot, 57.3 / 59.2 at ss_cold; accuracy 1.47% over 30 samples |
+| floor of an NB unit at L 6 um and 1 uA from NBL | 54.3 / 50.1 | 48.7 / 48.7 | two tt samples of the dc bench fell back to the transient operating point |
+| as built: floor of an NB unit at L 8 um and 1.25 uA from NBL | 54.3 / 51.8 | 48.7 / 52.2 | 57.0 / 50.3 at ss_cold; accuracy 1.31% over 30 samples |
 
-The first attempts failed on accuracy, not on the loop. With a small tail, the mirror's output device at X, which sits near 0.5 V at no load and ff_hot, saw 0.4 V less Vds than its diode, and its error was divided by a smaller gm1. A resistor between the mirror-side cascode's drain and the diode's drain lowers the diode's Vds to X's level. Too much shift put the diode in triode at ff_hot, where its Vgs is lowest, and the output collapsed. The random offset then dominated, since the folding sources' current error is also divided by the small gm1. Folding sources of four times the area cut it, and a lighter mirror degeneration gave the mirror's output device more Vds at ff_hot and 1.98 V, where the folding current is highest. The IBIAS-referred floor gives a larger gm1 at ss_cold than at ff_hot, so the floor is set by the main loop at ss_cold and 200 pF, and C_X by the Miller loop at ff_hot and 1 pF.
+The first attempts failed on accuracy, not on the loop. With a small tail, the mirror's output device at X, which sits near 0.5 V at no load and ff_hot, saw 0.4 V less Vds than its diode, and its error was divided by a smaller gm1. A resistor between the mirror-side cascode's drain and the diode's drain lowers the diode's Vds to X's level. Too much shift put the diode in triode at ff_hot, where its Vgs is lowest, and the output collapsed. The random offset then dominated, since the folding sources' current error is also divided by the small gm1. Folding sources of four times the area cut it, and a lighter mirror degeneration gave the mirror's output device more Vds at ff_hot and 1.98 V, where the folding current is highest. A floor referred to IBIAS alone gives the largest gm1 at ss_cold, where the Miller crossover at no load is lowest, and the smallest at ff_hot, where the random offset is largest. Part of the floor now comes from NB, which runs low at ss_cold and high at ff_hot, so the floor follows the Miller crossover over the corners. C_X is set by the Miller loop at ff_hot and 1 pF. Drawn and extracted, the circuit as built reads 48.8 degrees at ff_hot with 1 pF and 50.0 at ss_cold with 200 pF, and 1.351% accuracy over 30 samples (`make signoff`, the run named in the datasheet).
 
 ## Operating points through the transient fallback
 In the dc bench's first form, each of the 30 points was a cold operating point after `reset`, and one point at ss_cold converged only through ngspice's transient fallback, which can leave the ready delay and the holds unsettled. As one dc analysis with the default iteration limits, the point at 1.80 V and no load, right after 1.71 V and 10 mA, still fell back at tt. The points are now one dc analysis with itl1 and itl2 at 400, and the bench's post fails on any fallback. No point fell back in the 124 dc runs of the last `.ci/run`. The loop bench's operating point before the load kick at 10 uA also fell back at tt on the extracted core (`signoff run signoff/mahlo.toml` noted it). Raising itl1 to 400, in `.control` or as `.options` in the deck, did not remove it. `.options itl1=400 gmin=1e-13` did, at every corner, with the margins unchanged.
