@@ -8,22 +8,22 @@ The load steps from 10 uA to 10 mA at 20 us and returns 40 us after the edge end
 
 | corner | edge | sink rise (ns) | undershoot (mV) | settling (us) | overshoot (mV) | settling (us) | load regulation (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 ns | 35.9 | 691 | 0.423 | 324 | 0.377 | 4.61 |
-| tt | 100 ns | 55.4 | 299 | 0.452 | 220 | 0.476 | 4.61 |
-| tt | 1 us | 745 | 59.6 | 1.14 | 36.3 | 1.34 | 4.61 |
-| tt | 10 us | 7997 | 9.28 | 10 | 8.67 | 10.2 | 4.61 |
-| ss_cold | 10 ns | 54.2 | 1027 | 0.628 | 384 | 0.552 | 4.79 |
-| ss_cold | 100 ns | 56.9 | 511 | 0.655 | 290 | 0.592 | 4.79 |
-| ss_cold | 1 us | 750 | 77.3 | 1.23 | 51.8 | 1.43 | 4.79 |
-| ss_cold | 10 us | 8003 | 13.2 | 10.1 | 11.1 | 10.3 | 4.79 |
-| ss_hot | 10 ns | 47.3 | 863 | 0.592 | 394 | 0.576 | 7.09 |
-| ss_hot | 100 ns | 54.8 | 432 | 0.623 | 290 | 0.621 | 7.09 |
-| ss_hot | 1 us | 736 | 86.5 | 1.24 | 56.3 | 1.47 | 7.09 |
-| ss_hot | 10 us | 7994 | 14.8 | 10.1 | 13.4 | 10.3 | 7.09 |
-| ff_hot | 10 ns | 32.1 | 389 | 0.279 | 277 | 0.332 | 7.57 |
-| ff_hot | 100 ns | 54 | 240 | 0.312 | 158 | 0.391 | 7.57 |
-| ff_hot | 1 us | 736 | 45.9 | 1.09 | 27.5 | 1.24 | 7.57 |
-| ff_hot | 10 us | 7990 | 8.69 | 3.67 | 9.78 | 10.1 | 7.57 |
+| tt | 10 ns | 50.9 | 982 | 0.308 | 445 | 0.698 | 4.91 |
+| tt | 100 ns | 56.1 | 508 | 0.342 | 333 | 0.703 | 4.91 |
+| tt | 1 us | 744 | 115 | 1.07 | 70.7 | 1.54 | 4.91 |
+| tt | 10 us | 7996 | 20.4 | 10 | 14.1 | 10.4 | 4.91 |
+| ss_cold | 10 ns | 79.5 | 1136 | 0.401 | 520 | 0.858 | 4.13 |
+| ss_cold | 100 ns | 77.1 | 1003 | 0.428 | 411 | 0.831 | 4.13 |
+| ss_cold | 1 us | 749 | 139 | 1.09 | 88.5 | 1.61 | 4.13 |
+| ss_cold | 10 us | 8002 | 25.6 | 10 | 16.7 | 10.5 | 4.13 |
+| ss_hot | 10 ns | 67.7 | 1060 | 0.435 | 543 | 0.999 | 7.44 |
+| ss_hot | 100 ns | 67.7 | 872 | 0.468 | 445 | 0.99 | 7.44 |
+| ss_hot | 1 us | 735 | 168 | 1.12 | 111 | 1.75 | 7.44 |
+| ss_hot | 10 us | 7993 | 32.7 | 10 | 22.4 | 10.6 | 7.44 |
+| ff_hot | 10 ns | 35.7 | 592 | 0.253 | 392 | 0.57 | 8.16 |
+| ff_hot | 100 ns | 55.4 | 408 | 0.292 | 277 | 0.607 | 8.16 |
+| ff_hot | 1 us | 735 | 99.1 | 1.07 | 58.6 | 1.45 | 8.16 |
+| ff_hot | 10 us | 7989 | 17.2 | 9.36 | 14.2 | 10.3 | 8.16 |
 
 ## Ripple
 
@@ -31,14 +31,14 @@ The rejection is -20 log10 |VOUT / VIN| from an AC run with 1 V on VIN, from 10 
 
 | corner | load | 10 Hz (dB) | 10 kHz (dB) | 1 MHz (dB) | least (dB) | at (Hz) |
 |---|---|---|---|---|---|---|
-| tt | none | 58.9 | 56.5 | 20.4 | 4.8 | 7.94e+06 |
-| tt | 10 mA | 52.3 | 51.1 | 17.6 | 7.1 | 1e+07 |
-| ss_cold | none | 55.7 | 53.3 | 17.3 | 5.7 | 6.31e+06 |
-| ss_cold | 10 mA | 47.3 | 46.3 | 14.2 | 5.6 | 1e+07 |
-| ss_hot | none | 46.3 | 45.9 | 16.9 | 4.2 | 5.62e+06 |
-| ss_hot | 10 mA | 45.9 | 45.2 | 14.1 | 5.7 | 1e+07 |
-| ff_hot | none | 47.3 | 47.2 | 22.9 | 1.5 | 8.91e+06 |
-| ff_hot | 10 mA | 51.8 | 51.2 | 20.3 | 7.4 | 1e+07 |
+| tt | none | 94.0 | 56.5 | 16.9 | 7.9 | 5.01e+06 |
+| tt | 10 mA | 67.1 | 60.4 | 21.5 | 6.3 | 1e+07 |
+| ss_cold | none | 70.8 | 54.3 | 14.7 | 7.3 | 3.55e+06 |
+| ss_cold | 10 mA | 64.6 | 57.9 | 19.0 | 3.9 | 1e+07 |
+| ss_hot | none | 70.8 | 52.7 | 13.6 | 7.1 | 3.98e+06 |
+| ss_hot | 10 mA | 71.9 | 57.3 | 17.7 | 4.5 | 1e+07 |
+| ff_hot | none | 65.2 | 57.1 | 18.2 | 7.3 | 6.31e+06 |
+| ff_hot | 10 mA | 76.5 | 62.4 | 22.7 | 7.3 | 1e+07 |
 
 ## Model against transistors
 
@@ -46,16 +46,16 @@ The model repeats the loadstep bench (0.1 to 10 mA at 20 us and back at 40 us) a
 
 | figure | corner | model | transistors | difference |
 |---|---|---|---|---|
-| load step peak deviation, 1 us edges (mV) | tt | 45.0 | 44.0 | +1.0, +2% |
-| load step peak deviation, 1 us edges (mV) | ss_hot | 66.3 | 65.5 | +0.8, +1% |
-| load step peak deviation, 10 ns edges (mV) | tt | 626.0 | 722.2 | -96.2, -13% |
-| PSRR at 10 kHz, 10 mA (dB) | tt | 51.1 | 51.4 | -0.4 |
-| PSRR at 10 kHz, 10 mA (dB) | ss_hot | 45.2 | 45.1 | +0.1 |
-| PSRR at 1 MHz, 10 mA (dB) | tt | 17.6 | 18.4 | -0.8 |
-| PSRR at 1 MHz, 10 mA (dB) | ss_hot | 14.1 | 14.3 | -0.2 |
+| load step peak deviation, 1 us edges (mV) | tt | 88.3 | 86.7 | +1.6, +2% |
+| load step peak deviation, 1 us edges (mV) | ss_hot | 132.2 | 128.1 | +4.1, +3% |
+| load step peak deviation, 10 ns edges (mV) | tt | 938.8 | 969.9 | -31.0, -3% |
+| PSRR at 10 kHz, 10 mA (dB) | tt | 60.4 | 60.7 | -0.3 |
+| PSRR at 10 kHz, 10 mA (dB) | ss_hot | 57.3 | 56.9 | +0.5 |
+| PSRR at 1 MHz, 10 mA (dB) | tt | 21.5 | 21.7 | -0.2 |
+| PSRR at 1 MHz, 10 mA (dB) | ss_hot | 17.7 | 17.3 | +0.5 |
 
 ## Failures and missed figures
 
-- stretch row psrr_1m missed by the model at tt: 17.6 dB against 20 dB
-- stretch row psrr_1m missed by the model at ss_cold: 14.2 dB against 20 dB
-- stretch row psrr_1m missed by the model at ss_hot: 14.1 dB against 20 dB
+- stretch row psrr_1m missed by the model at ss_cold: 19.0 dB against 20 dB
+- stretch row load_step missed by the model at ss_hot: 132.2 mV against 120 mV
+- stretch row psrr_1m missed by the model at ss_hot: 17.7 dB against 20 dB
