@@ -647,6 +647,15 @@ def bench_resistance(name):
     return float(match[1])
 
 
+def check_loop_closed(points):
+    """Refuse an operating point in which the loop did not close at DC."""
+    for load, point in points.items():
+        gap = point.node("fb") - point.node("vref")
+        if not abs(gap) < LOOP_CLOSED_V:
+            raise SystemExit(f"fit: at {load} the amplifier input sits {gap * 1e3:.1f} mV from VREF, so the loop did "
+                             f"not close at DC (VOUT {point.node('vout'):.3f} V)")
+
+
 def fit_card(folder, found, temperature):
     """Every parameter of the card from the block benches' results in folder."""
     folder = Path(folder)
@@ -656,12 +665,7 @@ def fit_card(folder, found, temperature):
     points = {load: Point(values[load], found) for load in LOADS}
     reference = points[REFERENCE_LOAD]
 
-    # refuse an operating point in which the loop did not close at DC
-    for load in LOADS:
-        gap = points[load].node("fb") - points[load].node("vref")
-        if not abs(gap) < LOOP_CLOSED_V:
-            raise SystemExit(f"fit: at {load} the amplifier input sits {gap * 1e3:.1f} mV from VREF, so the loop did "
-                             f"not close at DC (VOUT {points[load].node('vout'):.3f} V)")
+    check_loop_closed(points)
 
     # divider
     text = (folder / "divider.log").read_text()

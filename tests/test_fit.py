@@ -242,3 +242,16 @@ def test_flicker_corner_limit_takes_the_noise_to_the_limit():
 def test_flicker_corner_limit_fails_when_white_noise_alone_is_over():
     with pytest.raises(ValueError):
         fit.flicker_corner_limit((300e-9) ** 2, 0.86, 0.0, 0.75, 80e-6, BAND)
+
+
+# Operating points of the amplifier bench
+
+def test_closed_loop_passes_and_open_loop_fails():
+    closed = {"v(vref)": 0.9, "v(fba)": 0.9012, "v(vout)": 1.2}
+    fit.check_loop_closed({"0": fit.Point(closed, {}), "10m": fit.Point(closed, {})})
+    stuck = {"v(vref)": 0.9, "v(fba)": 0.0, "v(vout)": 1.618}
+    with pytest.raises(SystemExit):
+        fit.check_loop_closed({"0": fit.Point(closed, {}), "100u": fit.Point(stuck, {})})
+    unread = {"v(vref)": 0.9, "v(fba)": float("nan"), "v(vout)": 1.2}
+    with pytest.raises(SystemExit):
+        fit.check_loop_closed({"0": fit.Point(unread, {})})
