@@ -21,19 +21,19 @@ Findings of the first review
      - blocks phase_margin
      - Second stage into a PMOS diode that the pass device mirrors; the Miller loop gets its own budget.
      - loop bench, CC probe and a small load kick at every load and corner
-     - The kick decays at every load and corner. With the CC probe taken as K1 asks, the least margin on the extracted core is 45.6 degrees at tt and 46.2 at ff_hot.
+     - The kick decays at every load and corner. With the CC probe taken as K1 asks, the least margin on the extracted core is 64.6 degrees at tt and 60.6 at ff_hot with 50 pF (the `make signoff` run named in the datasheet).
    * - R2
      - A probe at FB alone measures the main loop with the Miller loop closed inside it, and could pass a ringing circuit.
      - risks phase_margin
      - Second probe at CC; the figure is the worst over every crossing of either probe.
      - planted fault cc_output_side, which must fail phase_margin
-     - With Cc on the output-side folding node, in schematic and layout alike, pm_min_deg reads -118 degrees at tt.
+     - With Cc on the output-side folding node, in schematic and layout alike, pm_min_deg reads -115.8 degrees at ff_hot and below -107 at every corner (the `make signoff` run named in the datasheet).
    * - R3
      - Above gm_cas / (2 pi Cc) the loop gain flattens and the cascode pair is barely damped.
      - blocks phase_margin
      - Cascode gm of three times beta gm1 or more, a capacitance at X, Cc of 5 to 8 pF.
      - loop bench prints peaking_db; load kick
-     - Cascodes at 26 uA give gm_cas / (2 pi (Cc + C_fm)) near 36 MHz at tt with Cc at 2 pF. The FB loop's closed-loop peaking is 0.4 dB at tt and 4.3 dB at ff_hot on the extracted core.
+     - Cascodes at about 28 uA give gm_cas / (2 pi (Cc + C_fm)) near 38 MHz at tt with Cc at 2 pF (poles bench, schematic). The FB loop's closed-loop peaking is 0 dB at every corner with 50 pF and at most 1.5 dB with 200 pF on the extracted core (the `make signoff` run named in the datasheet).
    * - R4
      - With GATE tied to VSS through the stage-2 NMOS, PSRR at 10 kHz loses 14 to 24 dB.
      - blocks psrr_10k at ss_hot
@@ -87,13 +87,13 @@ Findings of the first review
      - fails psrr_1m
      - PC referred to VSS and RC-filtered.
      - psrr bench, psrr_1m_db
-     - 18.4 dB at tt and 14.3 dB at ss_hot on the extracted core, below the 20 dB stretch row.
+     - 21.7 dB at tt and 17.3 dB at ss_hot on the extracted core, below the 20 dB stretch row at ss_cold and ss_hot (the `make signoff` run named in the datasheet).
    * - R13
      - The CI estimate left out the extracted repeats.
      - cosmetic
      - Count corrected.
      - CI time printed by each run
-     - `make test` took 1,022 s in the last `.ci/run` on a clean clone with every row on the extracted core, the model bench, the logic bench, the flow and five planted-fault entries, on 8 cores. A first run with the model, logic and flow took 2,357 s, and the decoder's and bleed's transistor count was cut, as the failure notes record.
+     - `make test` took 487 s in the `.ci/run` on a clean clone of commit 73d7fc1, with every row on the extracted core, the model bench, the logic bench, the flow and five planted-fault entries, on 8 cores. Earlier runs took 2,357 s and then 1,022 s, before the decoder's and bleed's transistor count was cut and the dc bench was made a staircase transient (finding M2), as the failure notes record.
 
 Cases of the second reading
 ---------------------------
@@ -151,13 +151,13 @@ Findings on the circuit as built
      - blocks phase_margin
      - Pass device and diode at L 0.2 um, N = 14, with Cc at 2 pF and C_X at 1.5 pF (K3, K7). An earlier try at L 0.25 um with the old Cc and C_X cut the margin read by the old probe to 14 degrees.
      - loop bench at ff_hot, all loads; poles bench at ff_hot
-     - The ratio at ff_hot is 16.7 at no load and the GATE pole 15 MHz. The least margin at ff_hot is 49.1 degrees on the schematic and 46.2 on the extracted core.
+     - The ratio at ff_hot is 16.8 at no load and the GATE pole 15 MHz (poles bench, schematic). The least margin at ff_hot is 60.6 degrees on the extracted core with 50 pF, and 48.8 with 1 pF, at the Miller loop at light load (the `make signoff` run named in the datasheet).
    * - F2
      - The pole gm_cas / Cc (about 25 MHz) lies inside the Miller loop and below its crossover at 10 mA, which costs about 50 degrees.
      - risks phase_margin
      - Cc cut to 2 pF, so gm_cas / (Cc + C_fm) rises to about 36 MHz at tt, and the Miller crossover held below it (K3). More cascode current (36 uA) had moved the ff_hot accuracy to 5.5%.
      - loop bench, CC probe with the main loop open at AC
-     - 45.6 degrees at tt and 47.0 at ss_hot on the extracted core, at the Miller loop's crossing of 23.5 MHz at 10 mA.
+     - 64.6 degrees at tt and 64.2 at ss_hot on the extracted core with 50 pF, with the Miller loop crossing at 16.0 and 12.1 MHz at 10 mA (the `make signoff` run named in the datasheet).
    * - F3
      - At ss_cold, 1.62 V and 10 mA the pass device mirrors at 7.8 rather than 12, so the second stage carries 1.3 mA and X must rise to 1.1 V or more.
      - risks psrr_10k and line_low_supply
@@ -209,19 +209,19 @@ Results on the extracted core come from runs in which mahlo_ea and mahlo_bias ar
      - blocks phase_margin
      - The loop bench probes the Miller loop at CC with the main loop broken by 1 MH from FBD to FBA and 1 F from FBA to VSS, closed at DC and open at AC. The FB probe keeps the Miller loop closed. The load kick stays.
      - loop bench at every corner and load
-     - The first cut read 36.6 degrees at tt with the corrected probe (`signoff sim signoff/mahlo.toml loop --corner tt`, schematic). The resized circuit on the extracted core reads 45.6 degrees at tt, 46.7 at ss_cold, 47.0 at ss_hot and 46.2 at ff_hot, and the kick decays at every load and corner.
+     - The first cut read 36.6 degrees at tt with the corrected probe (`signoff sim signoff/mahlo.toml loop --corner tt`, schematic). The circuit as now built reads 64.6 degrees at tt, 64.0 at ss_cold, 64.2 at ss_hot and 60.6 at ff_hot on the extracted core with 50 pF, and the kick decays at every load and corner (the `make signoff` run named in the datasheet).
    * - K2
      - The margin was folded into 0 to 180 degrees, so a loop 50 degrees past -180 read as 50 degrees of margin.
      - blocks phase_margin (false pass)
      - The fold is removed. The margin is 180 plus the phase unwrapped from the low-frequency branch, and every crossing of either probe counts with its sign.
      - pytest cases test_three_pole_loop_past_180_reads_negative, test_margin_just_past_180_is_not_folded_to_positive and test_inner_loop_returns_rising_and_falling_crossing_with_signs; planted fault cc_output_side
-     - The cases pass. The planted fault, applied to schematic and layout, reads -118 degrees at tt.
+     - The cases pass. The planted fault, applied to schematic and layout, reads -115.8 degrees at ff_hot (the `make signoff` run named in the datasheet).
    * - K3
      - The Miller loop's crossover lay on the cascode buffer's input pole at tt and on the GATE pole at ff_hot, 37 and 25 degrees.
      - blocks phase_margin
      - The budget is written as equations with a pole table from the operating point (poles bench). Cc is 2 pF, C_X 1.5 pF, the mirror W 28 um L 0.875 um, the standing current 60 uA, and the ratio holds (K7).
      - poles bench at every corner (`make poles`); loop bench at every corner
-     - The Miller loop crosses at 7 MHz at no load and 25 MHz at 10 mA at tt, below f_cas (36 MHz) and f_mir (49 MHz). The least margin is 49.1 to 50.4 degrees on the schematic and 45.6 to 47.0 on the extracted core.
+     - With C_X now at 3 pF the Miller loop crosses at 4.9 MHz at no load and 16.0 MHz at 10 mA at tt, below f_cas (34 to 38 MHz) and f_mir (59 to 60 MHz, poles bench, schematic). The least margin is 60.6 to 64.6 degrees on the extracted core with 50 pF (the `make signoff` run named in the datasheet).
    * - K4
      - Stability was shown only with the bench's 50 pF of PLL decoupling. With 1 pF the Miller loop fell to 7.2 degrees at ff_hot.
      - risks phase_margin with a real PLL
@@ -239,13 +239,13 @@ Results on the extracted core come from runs in which mahlo_ea and mahlo_bias ar
      - risks vout_accuracy, phase_margin, psrr_10k
      - The layout holds a VIN star for xrfm, xrfo and xrbp, the mirror resistors' VSS apart from xr5, Cc's bottom plate on CC, dm at 52 fF and PC clear of fm, dm and X. PSRR and Iq were held with margin on the schematic first.
      - a loop run with 0.14 pF at fm, 0.15 pF at GATE and 30 fF at dm before drawing; every row on the extracted core
-     - The pre-layout run read 46.2 degrees at tt and 46.5 at ff_hot. Every binding row holds on the extracted core (see the datasheet), with PSRR at 10 kHz 45.1 dB at ss_hot.
+     - The pre-layout run read 46.2 degrees at tt and 46.5 at ff_hot. Every binding row holds on the extracted core, with PSRR at 10 kHz 56.9 dB at ss_hot (the `make signoff` run named in the datasheet).
    * - K7
      - The pass device mirrored its diode at 6.3 to 32, so the second stage carried 1.2 mA at 10 mA and the output cascode had 20 mV of headroom at ss_hot.
      - blocks the PSRR margin; with K3, phase_margin at ff_hot
      - Pass device and diode at L 0.2 um (W 1200 and 85 um, N = 14).
      - poles bench at every corner, which prints the pass-to-diode ratio at 0, 1 and 10 mA; psrr bench at ss_hot
-     - The ratio stays within 9.8 to 16.7 over every corner and load, xmco keeps 103 mV above Vdsat at ss_hot and 10 mA, and PSRR at 10 kHz is 45.0 dB at ss_hot on the schematic.
+     - The ratio stays within 9.9 to 16.8 over every corner and load, and xmco keeps 102 mV above Vdsat at ss_hot and 10 mA (poles bench at every corner, schematic). PSRR at 10 kHz is 56.9 dB at ss_hot on the extracted core (the `make signoff` run named in the datasheet).
 
 Findings of the review of the drawn core and the model
 ------------------------------------------------------
@@ -273,7 +273,7 @@ The built specification was reviewed with its extracted core, its failure notes 
      - risks every landing
      - In ngspice's hsa mode, which the sign-off tool sets, a dc analysis solves each point from the junction start. The 30 points are now held one after the other in one transient, which starts unpowered and ramps VIN as at start-up. CI prints each configuration's run time beside make test's.
      - dc bench at tt before and after; `.ci/run`
-     - 45.4 s before and 7.7 s after at tt (`signoff sim signoff/mahlo.toml dc --corner tt --samples 0 -j 1`, failure notes). `signoff run signoff/mahlo.toml` with 120 dc runs took 520 s in `make signoff` on 8 cores.
+     - 45.4 s before and 7.7 s after at tt (`signoff sim signoff/mahlo.toml dc --corner tt --samples 0 -j 1`, failure notes). `signoff run signoff/mahlo.toml` with 120 dc runs took 440 s in the `make signoff` named in the datasheet, and in a `.ci/run` on a clean clone of commit 73d7fc1 with an empty HOME `make test` took 487 s and the whole run 8 min 9 s on 8 cores.
 
 Findings of the review of the tail that follows the pass current
 ----------------------------------------------------------------
@@ -336,7 +336,7 @@ The change of architecture for M1 was read after its first build by one reviewer
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies to a copy of the project, and each must fail the row named. The results are from the signoff runs of the last ``.ci/run`` on a clean clone.
+Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies to a copy of the project, and each must fail the row named. The results are from the ``make signoff`` run named in the datasheet, and the ``.ci/run`` on a clean clone of commit 73d7fc1 caught every fault too.
 
 .. list-table::
    :header-rows: 1
@@ -349,11 +349,11 @@ Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies
    * - Miller capacitor on the output-side folding node, schematic and layout
      - cc_output_side.patch, signoff/mahlo.toml
      - phase_margin
-     - -119.5 degrees at ff_hot, all four corners below 45
+     - -115.8 degrees at ff_hot, all four corners below 45
    * - first-stage mirror xmmd and xmmo at L 0.15 um, schematic and layout
      - mirror_length.patch, signoff/mahlo.toml (two entries)
      - output_noise, and model_flicker_corner from the model bench
-     - 108.0 uVrms at ss_hot, 104.5 to 108.0 over the corners; the fitted flicker corner moves from 0.50 to 0.70 of the corner that reaches the noise limit to 2.06 to 2.33
+     - 108.4 uVrms at ff_hot, where the noise limit is passed, and 61.9 uVrms or more at the other corners; the fitted flicker corner moves to 2.10 times the corner that reaches the noise limit at ff_hot, against 0.19 to 0.39 without the fault
    * - via to the Miller capacitor's top plate left out of the layout
      - cc_via.patch, signoff/core.toml
      - lvs of mahlo_ea

@@ -61,7 +61,7 @@ The drawn blocks are judged on their own in signoff/core.toml, whose run in the 
 
 Both loops hold 45 degrees with 1 pF and with 200 pF of PLL decoupling at every corner, so the supported range is 1 to 200 pF behind the 2 Ohm grid. The first stage's tail follows the pass current, which keeps the loop slow at light load and fast at 10 mA. Its price is noise at light load, above 80 uVrms below about 3 mA (the MAHLO datasheet, section "Noise against load"), and a slower load step at light load, which misses its stretch row. The stretch rows are printed by signoff and gate nothing, and they are listed in signoff/pending, which CI prints.
 
-The four planted faults are applied to copies of the project in each `signoff run`, and each was caught in that run. The Miller capacitor moved to the output-side folding node fails the phase margin (-115.8 degrees at ff_hot). The first-stage mirror drawn at the minimum length of 0.15 um fails the output noise (108.4 uVrms at ff_hot) and moves the model's fitted flicker corner to 2.1 times the corner that reaches the noise limit (ff_hot). Two TRIM bits swapped in the decoder's RTL give 4 failures in the logic bench. In signoff/core.toml the via to the Miller capacitor's top plate left out of the layout fails LVS. In that `make signoff`, on 8 cores, `signoff run` took 10 s for signoff/core.toml and 440 s for signoff/mahlo.toml. CI prints both times beside that of `make test`.
+The four planted faults are applied to copies of the project in each `signoff run`, and each was caught in that run. The Miller capacitor moved to the output-side folding node fails the phase margin (-115.8 degrees at ff_hot). The first-stage mirror drawn at the minimum length of 0.15 um fails the output noise (108.4 uVrms at ff_hot) and moves the model's fitted flicker corner to 2.1 times the corner that reaches the noise limit (ff_hot). Two TRIM bits swapped in the decoder's RTL give 4 failures in the logic bench. In signoff/core.toml the via to the Miller capacitor's top plate left out of the layout fails LVS. In that `make signoff`, on 8 cores, `signoff run` took 10 s for signoff/core.toml and 440 s for signoff/mahlo.toml. CI prints both times beside that of `make test`. In a `.ci/run` on a clean clone of commit 73d7fc1 with an empty HOME, `make test` took 487 s and the whole run 8 min 9 s on 8 cores.
 
 ## Using the repository
 

@@ -20,14 +20,14 @@ This page follows the plan in the MAHLO architecture document and states where t
 1. First-stage loads are resistor-degenerated instead of large low-gm/ID devices. The PMOS folding sources (30 uA each, W 60 um, L 4 um, 240 um2 for matching) carry 5.2 kOhm of res_high_po to VIN and the NMOS mirror (about 28 uA a side) 6.2 kOhm to VSS, all 2.85 um wide, one of the kit's characterised widths, for matching. Degeneration cuts the devices' flicker by (1 + gm R) squared, so the mirror can be small (24.5 um2 a device, W 28 um, L 0.875 um) and its pole, near 50 MHz at tt, sits above the Miller loop crossover. A smaller mirror raises that pole further but its flicker then sets the noise (77 uVrms at ss_hot with 18 um2). The wide mirror keeps its diode low enough at ff_hot for the mirror-side cascode to stay saturated. A 10.4 kOhm resistor between dm and the diode's drain lowers the diode's Vds by about 0.3 V, to the level of X at light load, so that the mirror's two devices see about the same Vds. Without it the output device saw 0.4 V less than its diode at no load and ff_hot, which cost about 0.9% of accuracy once the tail was made small at light load. The folding-source gates come from a local degenerated PMOS diode fed by one NB unit.
 2. The PMOS cascode gate PC is a low voltage (0.05 to 0.15 V) above VSS, because pfet_01v8 needs a Vsg of 0.85 to 1.11 V across the corners. The folding nodes then sit 0.35 V or more below VIN at 1.62 V.
 3. The tail follows the pass current. A long NB unit (W 2 um, L 8 um) and 1.25 NBL units give a floor of 2.5 uA at ss_cold, 2.9 uA at tt and 3.5 uA at ff_hot (fit bench of the model, extracted core), and a sense copy of one diode unit (W 5 um, L 0.2 um, 1/238 of the pass device, gate on GATE) feeds a diode whose mirror adds one seventh of its current, about 6 uA at 10 mA. The main loop then crosses 0 dB near 2.0 MHz at no load and 4.7 MHz at 10 mA at tt (Cc 2 pF, 50 pF of PLL decoupling), so it stays below the Miller crossover at light load and 200 pF of PLL decoupling, and keeps its gain at 10 mA, where noise and PSRR are taken. The NB part runs high at ff_hot and low at ss_cold, as the Miller crossover does, which the IBIAS part alone would not.
-4. The cascodes carry 26 uA each at a gm of about 0.41 mS, so that the pole gm_cas / (Cc + C_fm) lies near 36 MHz at tt and 26 MHz at the slow corners.
+4. The cascodes carry 26 to 29 uA each, so that the pole gm_cas / (Cc + C_fm) lies near 38 MHz at tt and 27 MHz at the slow corners at light load (poles bench, schematic).
 5. The pass device is 1200 um wide and the diode 85 um (N = 14), both at L 0.2 um. At L 0.15 um the drain-induced barrier lowering made the ratio follow the difference between the pass device's Vds (VIN - VOUT) and the diode's (its Vsg), from 6.3 at ss_cold to 32 at ff_hot. At L 0.2 um it stays within 10 to 17 at every corner and load. At no load the diode carries the bleed and divider current over the ratio, about 11 uA, which sets the GATE pole near f_T(pass) / N (15 MHz at ff_hot, the lowest).
 6. A PMOS current source (60 uA, twelve PB units) feeds the GATE node beside the diode. Its current flows through the second-stage device but not through the diode, so it raises the second stage's gm at no load without adding pass current. The pass device turns off only when the second stage carries less than this current, so the second stage (W 600 um, L 0.5 um) is long enough to stay below it with X at its floor at ff_hot. Its source carries 0.19 kOhm, which flattens its gm over load. The standing current lifts its gm at light load, which narrows the spread of the Miller loop crossover over load from about 4 to 3.5.
 7. X carries a MIM capacitor of about 3 pF (38 um square) to VSS beside the second-stage gate, which sets the Miller loop crossover together with the second stage's gate. It is sized for 1 pF of PLL decoupling at ff_hot, where the Miller loop meets the GATE pole at light load.
 8. While RDY is low or EN is low, GATE is held at VIN and X is held at VSS. RDY is delayed by about 5 us inside the amplifier before the hold is released, so that the folding nodes settle first and the second stage starts from off.
 9. The top level brings the two loop break points out in a wiring-only subcircuit (mahlo_open, with the divider tap, the amplifier input and the Miller capacitor's top plate as ports). The regulator itself (mahlo) ties them together.
 10. Cc's top plate (c0) is on fm and its bottom plate (c1) on CC, which the top level ties to VOUT, so the bottom plate's parasitic loads VOUT and not the folding node.
-11. The bleed is 123 uA (123 copies of the IBIAS diode, written as one instance with m = 123), so that the quiescent current stays under 290 uA at tt with the larger standing current.
+11. The bleed is 123 uA (123 copies of the IBIAS diode, written as one instance with m = 123), so that the quiescent current stays near 290 uA at tt with the larger standing current (290.2 uA on the extracted core).
 
 ## Budgets as built
 
