@@ -200,6 +200,8 @@ On the extracted core a dc run took 45 s at tt (195 to 354 s a sample in CI), be
 
 The bench now holds the 30 points one after the other in one transient, 20 us each after a 1 us edge, from one operating point at 1.62 V and no load, and reads each at the end of its hold. The no-load points come first, since the load mirror's gate, held by leakage alone at no load, does not come back within a hold, and the first load is 10 mA, since from no load to 10 uA the gate charged from 0.1 uA alone and was not settled after 20 us. It integrates with Gear, since with the trapezoidal rule VOUT rang by up to 88 uV at the held points. The bench prints the largest change of VOUT over the last 5 us of a hold and its post fails above 10 uV; it read 0.08 to 0.16 uV at tt, ss_cold, ff_hot and two tt samples. Only the transient's operating point steps gmin. `signoff sim signoff/mahlo.toml dc --corner tt --samples 0 -j 1` took 45.4 s before (runs/dc_tt_before) and 7.7 s after (runs/dc_tt_after), and 47.9 s against 7.7 s run under the same load; ss_cold took 52.3 s before and 7.7 s after and ff_hot 26.2 s and 8.3 s, each pair of corners run side by side, and tt with two samples at `-j 2` 100.7 s and 13.8 s. Every printed VOUT agrees within one count of its last digit, 10 uV. At full precision the 30 points agree within 0.8 uV at tt and 9.4 uV at ss_cold and ff_hot, where the old dc figures were up to 9.6 uV from a dc run at reltol 1e-6 and the new ones within 0.9 uV. The no-load currents differ by under 0.1 pA.
 
+The transient's own operating point at 1.62 V still fell back to ngspice's transient operating point in two tt mismatch samples of a trial circuit for the PLL decoupling range, after gmin and source stepping failed. The transient now starts unpowered and ramps VIN to 1.62 V in 10 us, as at start-up, and holds the first point 110 us. No point steps gmin since, and a dc run at tt with two samples and at ff_hot took 11 s at `-j 4`.
+
 ## Model fit: amplifier input held at 0 V by the transient fallback
 With the tail that follows the pass current, the fit's amplifier bench at ss_hot and 100 uA found no operating point by gmin or source stepping, on the extracted core. ngspice then took its transient operating point, in which the 1 F that holds the amplifier input at AC kept FBA at 0 V, so VOUT sat at VIN and the AC fit ended with a 51% error (`signoff run signoff/mahlo.toml` in `make signoff`). Raising itl1 with gmin at 1e-13, as in the loop bench, and node sets on VOUT, FBD and FBA did not help. A 1 TOhm shunt from every node (`.options rshunt=1e12`) converges every load at every corner. The fit now also refuses an operating point whose amplifier input sits more than 50 mV from VREF.
 
