@@ -10,17 +10,17 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from mahlo import measure, post
+from mahlo import measure, post, sweeps
 
 PROBES = {"fb": "main loop", "cc": "Miller loop"}
 
 
 def farads(text):
     """A capacitance written as the bench parameter, such as 20p."""
-    match = re.fullmatch(r"([0-9.]+)([fpn])", text.strip().lower())
-    if not match:
+    text = text.strip().lower()
+    if not re.fullmatch(r"[0-9.]+[fpn]", text):
         raise ValueError(f"cannot read the decoupling {text!r}")
-    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9}[match[2]]
+    return sweeps.spice_number(text)
 
 
 def least_by_probe(margins):
