@@ -5,7 +5,7 @@
 * tail, a floor from NB and NBL and a share that follows the pass current
 * The tail sets w_u, which must stay well below the Miller crossover at light load and 200 pF. The NB part
 * runs high at ff_hot and low at ss_cold, as the Miller crossover does, and the NBL part keeps a floor.
-xmtb tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a long NB unit, about 1.4 uA at tt
+xmtb tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a long NB unit, about 1.6 uA at tt
 xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.25 NBL units, 1.25 uA
 xmsp sense GATE VIN VIN sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one diode unit, 1/238 of the pass current
 xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 42 uA at 10 mA
@@ -41,7 +41,7 @@ xrmo so VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.5 $ matched to xrmd
 
 * Miller capacitor onto the mirror-side folding node, and the capacitance at X
 * The top plate c0 is on fm, so the bottom plate and its parasitic sit on CC, which the top level ties to VOUT.
-xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u from 1.8 MHz at no load to 4.6 MHz at 10 mA, cascode pole gm_cas / (Cc + C_fm) near 37 MHz
+xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u from 2.0 MHz at no load to 4.7 MHz at 10 mA at tt, cascode pole gm_cas / (Cc + C_fm) near 38 MHz
 xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF beside the second-stage gate, holds the Miller loop at 1 pF
 
 * second stage into the diode that the pass device mirrors, N = 14
