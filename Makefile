@@ -4,7 +4,7 @@ CONFIG := signoff/mahlo.toml
 BENCHES := regulate dc noise loop psrr iq startup biasstart loadstep
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff crossings poles noload decap plots layout clean
+.PHONY: all test pytest signoff crossings poles noload decap plots layout divider clean
 
 # run every bench once at tt and print the table
 # A missed row is printed and does not stop the loop; a run without figures does.
@@ -64,6 +64,10 @@ decap: layout
 	$(PYTHON) -m mahlo.decap build/decap --corners $(DECAP_CORNERS) --values $(DECAP_VALUES) \
 	  --plot doc/decap.png > build/decap.md
 	@cat build/decap.md
+
+# feedback divider netlist, typed out by its script
+divider:
+	$(PYTHON) -m mahlo.divider
 
 # core layout into build/gds
 layout: | build

@@ -1,5 +1,5 @@
 * MAHLO dc: accuracy over line and load, and low-supply line deviation
-.include ../ip/mahlo.spice
+.include ../ip/mahlo_view.spice
 .include load.spice
 .param en0=1 en_level=0 en_track=1 iload=0
 
@@ -18,7 +18,7 @@
 vin vin 0 pwl(0 0 10u 1.62 120u 1.62 121u 1.71 140u 1.71 141u 1.8 160u 1.8 161u 1.89
 + 180u 1.89 181u 1.98 300u 1.98 301u 1.89 400u 1.89 401u 1.8 500u 1.8 501u 1.71 600u 1.71
 + 601u 1.62)
-xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo
+xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view
 
 * load reference, 0 to 10 mA at the sink by steps of a knob
 * The load sink mirrors 100:1, so the knob's table gives the load over 100.

@@ -1,10 +1,10 @@
 * MAHLO iq: VIN current at no external load
-.include ../ip/mahlo.spice
+.include ../ip/mahlo_view.spice
 .include load.spice
 .param iload=0 t_en=1u
 
 vin vin 0 {vdd}
-xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo
+xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view
 
 .control
 tran 20n 60u

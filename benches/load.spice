@@ -36,3 +36,13 @@ vload_sense load_src 0 0
 * lumped PLL load, 50 pF of decoupling behind 2 Ohm of grid
 rpll vout pll_mid 2
 cpll pll_mid 0 {cpll}
+
+* search pins, held low unless a bench raises cal_level and clk_level
+* CAL rises at t_cal and CLK runs at f_clk from t_clk, both through 1 kOhm with 1 ns edges.
+* A held clock gets a 10 s period, since the edges of a pulse of no height still cut the time step.
+.param cal_level=0 t_cal=1 clk_level=0 t_clk=0 f_clk=1meg
+.param clk_period={clk_level > 0 ? 1/f_clk : 10}
+vcal_src cal_src 0 pwl(0 0 {t_cal} 0 {t_cal+1n} {cal_level})
+rcal cal_src cal 1k
+vclk_src clk_src 0 pulse(0 {clk_level} {t_clk} 1n 1n {clk_period/2-1n} {clk_period})
+rclk clk_src clk 1k

@@ -1,10 +1,10 @@
 * MAHLO loadstep: 0.1 to 10 mA and back with 1 us edges
-.include ../ip/mahlo.spice
+.include ../ip/mahlo_view.spice
 .include load.spice
 .param en0=1 iload=100u iload_step=9.9m t_step=20u t_edge=1u t_back=40u
 
 vin vin 0 {vdd}
-xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo
+xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view
 
 .control
 tran 5n 60u 10u

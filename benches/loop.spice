@@ -1,10 +1,15 @@
 * MAHLO loop: Tian probes at FB and CC at every load, and a load kick
-.include ../ip/mahlo.spice
+.include ../ip/mahlo_view.spice
 .include load.spice
-.param en0=1 iload=0 kick=10u
+.param en0=1 iload=0 kick=10u cmp_on=0
 
 vin vin 0 {vdd}
-xdut vin 0 vref ibias en trim0 trim1 trim2 vout cc fbd fba mahlo_open
+xdut vin 0 vref ibias en trim0 trim1 trim2 vout cc fbd fba cal clk done cmponl cmponc mahlo_open_view
+
+* comparator enable, from the logic as in the product, or held on by the bench with cmp_on = 1
+vcmpon cmpon_src 0 {vdd}
+rcmpon_bench cmpon_src cmponc {cmp_on ? 1k : 1e12}
+rcmpon_logic cmponl cmponc {cmp_on ? 1e12 : 1m}
 
 * small load kick with a 10 ns edge, beside the bench's load sink
 ikick vout 0 pwl(0 0 4u 0 4.01u {kick})

@@ -1,11 +1,11 @@
 * MAHLO startup: VIN ramped from 0 in 10 us, reference settled
-.include ../ip/mahlo.spice
+.include ../ip/mahlo_view.spice
 .include load.spice
 .param iload=0 t_ramp=10u en0=1 en_ramp=1 t_en_ramp=10u t_en=1
 
 * EN rises with VIN through its 1 kOhm driver
 vin vin 0 pwl(0 0 {t_ramp} {vdd})
-xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo
+xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view
 
 .control
 foreach load 0 10m

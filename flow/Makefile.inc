@@ -1,4 +1,4 @@
-# Trim decoder bench, flow and netlist
+# Trim search register bench, flow and netlist
 
 PYTHON ?= python3
 

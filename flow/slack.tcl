@@ -1,4 +1,4 @@
-# MAHLO trim decoder slack at one corner
+# MAHLO trim search register slack at one corner
 
 # Load the final design with one Liberty corner
 read_liberty $::env(SLACK_LIBERTY)
@@ -7,9 +7,27 @@ link_design mahlo_ctrl
 read_spef $::env(SLACK_SPEF)
 read_sdc $::env(SLACK_SDC)
 
+# Time the routed clock tree
+# The SDC's clocks are ideal until the flow builds the tree, and the final design has it.
+set_propagated_clock [all_clocks]
+
+# Name the ports whose clock reaches registers
+set clock_ports {}
+foreach clock [all_clocks] {
+  if {[llength [all_registers -clock [get_name $clock]]] > 0} {
+    foreach source [get_property $clock sources] {
+      lappend clock_ports [get_full_name $source]
+    }
+  }
+}
+
 # Count pins that no timed path reaches
+# A clock port starts no data path, so it counts as timed when its clock reaches a register.
 set untimed 0
 foreach port [all_inputs] {
+  if {[get_full_name $port] in $clock_ports} {
+    continue
+  }
   if {[llength [find_timing_paths -from $port -path_delay min_max]] == 0} {
     puts "untimed input [get_full_name $port]"
     incr untimed

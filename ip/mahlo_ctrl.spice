@@ -1,236 +1,461 @@
-* MAHLO trim decoder, generated
+* MAHLO trim search register, generated
 * Written by mahlo/ctrl_netlist.py from the stock OpenROAD flow's final netlist (6_final.v),
 * its fill and tap cells (6_final.def) and its extracted wire capacitance (6_final.spef).
 * Change rtl/mahlo_ctrl.sv or flow/ and run make ctrl-netlist rather than editing this file.
-.subckt mahlo_ctrl VIN VSS EN TRIM0 TRIM1 TRIM2 ENB SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
-+ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7
+* 119 logic cells, 18 of them flip-flops, and 1078 transistors in all.
+.subckt mahlo_ctrl VIN VSS EN TRIM0 TRIM1 TRIM2 CAL CLK RDY CMP ENB DONE CMPON
++ FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 CSB0 CSB1 CSB2 CSB3
 
 * logic cells
-x_14_ EN VSS VSS VIN VIN ENB sky130_fd_sc_hd__inv_1
-x_16_ TRIM2 VSS VSS VIN VIN _01_ sky130_fd_sc_hd__inv_1
-x_17_ TRIM0 VSS VSS VIN VIN _02_ sky130_fd_sc_hd__inv_1
-x_18_ _02_ EN TRIM1 VSS VSS VIN VIN _03_ sky130_fd_sc_hd__nand3_1
-x_19_ _01_ _03_ VSS VSS VIN VIN SEL6 sky130_fd_sc_hd__nor2_1
-x_20_ EN TRIM1 VSS VSS VIN VIN _04_ sky130_fd_sc_hd__nand2_1
-x_21_ _04_ VSS VSS VIN VIN _05_ sky130_fd_sc_hd__inv_1
-x_22_ _05_ _02_ TRIM2 VSS VSS VIN VIN SELB6 sky130_fd_sc_hd__nand3_1
-x_23_ TRIM1 VSS VSS VIN VIN _06_ sky130_fd_sc_hd__inv_1
-x_24_ _06_ EN TRIM0 VSS VSS VIN VIN _07_ sky130_fd_sc_hd__nand3_1
-x_25_ _01_ _07_ VSS VSS VIN VIN SEL5 sky130_fd_sc_hd__nor2_1
-x_26_ EN TRIM0 VSS VSS VIN VIN _08_ sky130_fd_sc_hd__nand2_2
-x_27_ _08_ VSS VSS VIN VIN _09_ sky130_fd_sc_hd__inv_1
-x_28_ _09_ TRIM2 _06_ VSS VSS VIN VIN SELB5 sky130_fd_sc_hd__nand3_1
-x_29_ EN TRIM2 VSS VSS VIN VIN _10_ sky130_fd_sc_hd__nand2_1
-x_30_ _04_ _08_ VSS VSS VIN VIN _11_ sky130_fd_sc_hd__nand2_1
-x_31_ _10_ _11_ VSS VSS VIN VIN SEL4 sky130_fd_sc_hd__nor2_1
-x_32_ _10_ VSS VSS VIN VIN _12_ sky130_fd_sc_hd__inv_1
-x_33_ _12_ _04_ _08_ VSS VSS VIN VIN SELB4 sky130_fd_sc_hd__nand3_1
-x_34_ EN TRIM0 TRIM1 VSS VSS VIN VIN _13_ sky130_fd_sc_hd__nand3_1
-x_35_ TRIM2 _13_ VSS VSS VIN VIN SEL3 sky130_fd_sc_hd__nor2_1
-x_36_ _09_ _01_ TRIM1 VSS VSS VIN VIN SELB3 sky130_fd_sc_hd__nand3_1
-x_37_ TRIM2 _03_ VSS VSS VIN VIN SEL2 sky130_fd_sc_hd__nor2_1
-x_38_ _05_ _02_ _01_ VSS VSS VIN VIN SELB2 sky130_fd_sc_hd__nand3_1
-x_39_ TRIM2 _07_ VSS VSS VIN VIN SEL1 sky130_fd_sc_hd__nor2_1
-x_40_ _09_ _01_ _06_ VSS VSS VIN VIN SELB1 sky130_fd_sc_hd__nand3_1
-x_41_ _12_ _11_ VSS VSS VIN VIN SEL0 sky130_fd_sc_hd__nor2_1
-x_42_ _04_ _08_ _10_ VSS VSS VIN VIN SELB0 sky130_fd_sc_hd__nand3_1
-x_43_ _01_ _13_ VSS VSS VIN VIN SEL7 sky130_fd_sc_hd__nor2_1
-x_44_ _09_ TRIM2 TRIM1 VSS VSS VIN VIN SELB7 sky130_fd_sc_hd__nand3_1
+xDONE__DFFE_PN0P_ clknet_1_0__leaf_CLK _008_ bias_reset_n VSS VSS VIN VIN DONE sky130_fd_sc_hd__dfrtp_1
+x_088_ searching ready_synced VSS VSS VIN VIN _058_ sky130_fd_sc_hd__nand2_1
+x_089_ DONE VSS VSS VIN VIN _059_ sky130_fd_sc_hd__inv_1
+x_090_ _058_ _059_ TRIM0 EN VSS VSS VIN VIN _060_ sky130_fd_sc_hd__nand4_1
+x_091_ code_2_ VSS VSS VIN VIN _061_ sky130_fd_sc_hd__inv_1
+x_092_ _060_ _061_ VSS VSS VIN VIN _062_ sky130_fd_sc_hd__nand2_1
+x_093_ _062_ VSS VSS VIN VIN _063_ sky130_fd_sc_hd__inv_1
+x_095_ code_1_ VSS VSS VIN VIN _065_ sky130_fd_sc_hd__inv_1
+x_096_ code_0_ _065_ VSS VSS VIN VIN _066_ sky130_fd_sc_hd__nor2_2
+x_097_ _063_ _066_ VSS VSS VIN VIN FSB2 sky130_fd_sc_hd__nand2_1
+x_098_ _063_ code_0_ _065_ VSS VSS VIN VIN FSB1 sky130_fd_sc_hd__nand3_2
+x_099_ code_0_ code_1_ VSS VSS VIN VIN _067_ sky130_fd_sc_hd__nor2_4
+x_100_ _067_ _061_ VSS VSS VIN VIN _068_ sky130_fd_sc_hd__nand2_2
+x_101_ _068_ VSS VSS VIN VIN _069_ sky130_fd_sc_hd__inv_2
+x_102_ _060_ _069_ VSS VSS VIN VIN FSB0 sky130_fd_sc_hd__nand2_1
+x_103_ TRIM1 VSS VSS VIN VIN _070_ sky130_fd_sc_hd__inv_1
+x_104_ _058_ EN _059_ VSS VSS VIN VIN _071_ sky130_fd_sc_hd__nand3_1
+x_105_ code_3_ VSS VSS VIN VIN _072_ sky130_fd_sc_hd__inv_1
+x_106_ _070_ _071_ _072_ VSS VSS VIN VIN _073_ sky130_fd_sc_hd__o21ai_1
+x_107_ _073_ VSS VSS VIN VIN _074_ sky130_fd_sc_hd__inv_1
+x_108_ TRIM2 VSS VSS VIN VIN _075_ sky130_fd_sc_hd__inv_1
+x_109_ _075_ _071_ code_4_ VSS VSS VIN VIN _076_ sky130_fd_sc_hd__o21ai_1
+x_110_ _076_ VSS VSS VIN VIN _077_ sky130_fd_sc_hd__inv_1
+x_111_ _074_ _077_ VSS VSS VIN VIN CSB2 sky130_fd_sc_hd__nand2_1
+x_112_ _073_ _076_ VSS VSS VIN VIN CSB1 sky130_fd_sc_hd__nand2_1
+x_113_ _074_ _076_ VSS VSS VIN VIN CSB0 sky130_fd_sc_hd__nand2_1
+x_114_ _063_ code_0_ code_1_ VSS VSS VIN VIN FSB3 sky130_fd_sc_hd__nand3_2
+x_115_ _058_ VSS VSS VIN VIN CMPON sky130_fd_sc_hd__inv_1
+x_116_ _062_ code_0_ _065_ VSS VSS VIN VIN FSB5 sky130_fd_sc_hd__nand3_2
+x_117_ _062_ _066_ VSS VSS VIN VIN FSB6 sky130_fd_sc_hd__nand2_1
+x_118_ _062_ _067_ VSS VSS VIN VIN FSB4 sky130_fd_sc_hd__nand2_1
+x_119_ _062_ code_0_ code_1_ VSS VSS VIN VIN FSB7 sky130_fd_sc_hd__nand3_2
+x_120_ _077_ _073_ VSS VSS VIN VIN CSB3 sky130_fd_sc_hd__nand2_1
+x_121_ EN RDY VSS VSS VIN VIN _078_ sky130_fd_sc_hd__nand2_1
+x_122_ _078_ VSS VSS VIN VIN bias_reset_n sky130_fd_sc_hd__inv_1
+x_123_ ready_synced _004_ VSS VSS VIN VIN _079_ sky130_fd_sc_hd__nand2_1
+x_124_ settled VSS VSS VIN VIN _080_ sky130_fd_sc_hd__inv_2
+x_125_ _079_ _080_ VSS VSS VIN VIN _000_ sky130_fd_sc_hd__nand2_1
+x_126_ _080_ ready_synced VSS VSS VIN VIN _081_ sky130_fd_sc_hd__nand2_1
+x_127_ searching settled VSS VSS VIN VIN _082_ sky130_fd_sc_hd__nand2_1
+x_128_ _081_ _082_ VSS VSS VIN VIN _083_ sky130_fd_sc_hd__nand2_2
+x_129_ _080_ _006_ VSS VSS VIN VIN _084_ sky130_fd_sc_hd__nand2_1
+x_130_ count_2_ settled VSS VSS VIN VIN _085_ sky130_fd_sc_hd__nand2_1
+x_131_ count_3_ _083_ VSS VSS VIN VIN _019_ sky130_fd_sc_hd__nor2_1
+x_132_ _083_ _084_ _085_ _019_ VSS VSS VIN VIN _007_ sky130_fd_sc_hd__a31oi_1
+x_133_ searching settled _001_ VSS VSS VIN VIN _020_ sky130_fd_sc_hd__nand3_2
+x_134_ _020_ VSS VSS VIN VIN _021_ sky130_fd_sc_hd__inv_2
+x_135_ _021_ code_0_ VSS VSS VIN VIN _022_ sky130_fd_sc_hd__nand2_1
+x_136_ searching cal_previous VSS VSS VIN VIN _023_ sky130_fd_sc_hd__nor2_2
+x_137_ _023_ cal_synced VSS VSS VIN VIN _024_ sky130_fd_sc_hd__nand2_2
+x_138_ _024_ VSS VSS VIN VIN _025_ sky130_fd_sc_hd__inv_1
+x_139_ _022_ _059_ _025_ VSS VSS VIN VIN _008_ sky130_fd_sc_hd__a21oi_1
+x_140_ _069_ _072_ VSS VSS VIN VIN _026_ sky130_fd_sc_hd__nand2_1
+x_141_ count_2_ CMP VSS VSS VIN VIN _027_ sky130_fd_sc_hd__or2_1
+x_142_ count_2_ CMP VSS VSS VIN VIN _028_ sky130_fd_sc_hd__nand2_1
+x_143_ count_3_ VSS VSS VIN VIN _029_ sky130_fd_sc_hd__inv_1
+x_144_ _028_ _029_ VSS VSS VIN VIN _030_ sky130_fd_sc_hd__nand2_1
+x_145_ _021_ _027_ _030_ VSS VSS VIN VIN _031_ sky130_fd_sc_hd__nand3_2
+x_146_ _026_ _031_ code_4_ VSS VSS VIN VIN _032_ sky130_fd_sc_hd__o21ai_1
+x_147_ _032_ _024_ VSS VSS VIN VIN _009_ sky130_fd_sc_hd__nand2_1
+x_148_ _027_ _030_ _066_ VSS VSS VIN VIN _033_ sky130_fd_sc_hd__nand3_1
+x_149_ _024_ _020_ VSS VSS VIN VIN _034_ sky130_fd_sc_hd__nand2_1
+x_150_ code_0_ _061_ _065_ VSS VSS VIN VIN _035_ sky130_fd_sc_hd__o21ai_0
+x_151_ _033_ _034_ _024_ _035_ VSS VSS VIN VIN _036_ sky130_fd_sc_hd__nand4_1
+x_152_ _024_ code_1_ _020_ VSS VSS VIN VIN _037_ sky130_fd_sc_hd__nand3_1
+x_153_ _036_ _037_ VSS VSS VIN VIN _010_ sky130_fd_sc_hd__nand2_1
+x_154_ _027_ _030_ VSS VSS VIN VIN _038_ sky130_fd_sc_hd__nand2_1
+x_155_ _038_ _022_ VSS VSS VIN VIN _039_ sky130_fd_sc_hd__nor2_1
+x_156_ _024_ code_0_ _021_ VSS VSS VIN VIN _040_ sky130_fd_sc_hd__a21oi_1
+x_157_ _067_ _039_ _040_ VSS VSS VIN VIN _011_ sky130_fd_sc_hd__nor3_1
+x_158_ _083_ VSS VSS VIN VIN _041_ sky130_fd_sc_hd__inv_1
+x_159_ settled ready_synced VSS VSS VIN VIN _042_ sky130_fd_sc_hd__nor2_1
+x_160_ _042_ count_0_ VSS VSS VIN VIN _043_ sky130_fd_sc_hd__nand2_1
+x_161_ count_0_ _041_ _043_ VSS VSS VIN VIN _012_ sky130_fd_sc_hd__o21ai_0
+x_162_ _080_ _002_ VSS VSS VIN VIN _044_ sky130_fd_sc_hd__nand2_1
+x_163_ CMP settled VSS VSS VIN VIN _045_ sky130_fd_sc_hd__nand2_1
+x_164_ count_2_ _083_ VSS VSS VIN VIN _046_ sky130_fd_sc_hd__nor2_1
+x_165_ _083_ _044_ _045_ _046_ VSS VSS VIN VIN _013_ sky130_fd_sc_hd__a31oi_1
+x_166_ _069_ code_3_ VSS VSS VIN VIN _047_ sky130_fd_sc_hd__nand2_1
+x_167_ _047_ _031_ VSS VSS VIN VIN _048_ sky130_fd_sc_hd__nor2_1
+x_168_ code_4_ VSS VSS VIN VIN _049_ sky130_fd_sc_hd__inv_1
+x_169_ _049_ _068_ VSS VSS VIN VIN _050_ sky130_fd_sc_hd__nor2_2
+x_170_ _050_ _034_ VSS VSS VIN VIN _051_ sky130_fd_sc_hd__nand2_1
+x_171_ _051_ _072_ VSS VSS VIN VIN _052_ sky130_fd_sc_hd__nand2_1
+x_172_ _052_ _024_ VSS VSS VIN VIN _053_ sky130_fd_sc_hd__nand2_1
+x_173_ _048_ _053_ VSS VSS VIN VIN _014_ sky130_fd_sc_hd__nor2_2
+x_174_ _021_ _027_ _067_ _030_ VSS VSS VIN VIN _054_ sky130_fd_sc_hd__nand4_1
+x_175_ _054_ code_2_ _024_ VSS VSS VIN VIN _055_ sky130_fd_sc_hd__nand3_1
+x_176_ _069_ code_3_ _021_ VSS VSS VIN VIN _056_ sky130_fd_sc_hd__nand3_1
+x_177_ _055_ _056_ VSS VSS VIN VIN _015_ sky130_fd_sc_hd__nand2_1
+x_178_ _022_ searching VSS VSS VIN VIN _057_ sky130_fd_sc_hd__nand2_1
+x_179_ _057_ _024_ VSS VSS VIN VIN _016_ sky130_fd_sc_hd__nand2_1
+x_180_ _005_ count_4_ _081_ VSS VSS VIN VIN _017_ sky130_fd_sc_hd__mux2_2
+x_181_ count_1_ _042_ _083_ _003_ VSS VSS VIN VIN _018_ sky130_fd_sc_hd__a22o_1
+x_182_ EN VSS VSS VIN VIN ENB sky130_fd_sc_hd__inv_1
+x_183_ count_2_ _001_ VSS VSS VIN VIN _086_ _002_ sky130_fd_sc_hd__ha_1
+x_184_ count_0_ count_1_ VSS VSS VIN VIN _001_ _003_ sky130_fd_sc_hd__ha_1
+x_185_ count_4_ _087_ VSS VSS VIN VIN _004_ _005_ sky130_fd_sc_hd__ha_1
+x_186_ count_3_ _086_ VSS VSS VIN VIN _087_ _006_ sky130_fd_sc_hd__ha_1
+xcal_previous__DFF_PN0_ clknet_1_0__leaf_CLK cal_synced EN VSS VSS VIN VIN cal_previous sky130_fd_sc_hd__dfrtp_1
+xcal_stage__DFF_PN0_ clknet_1_0__leaf_CLK CAL EN VSS VSS VIN VIN cal_stage sky130_fd_sc_hd__dfrtp_1
+xcal_synced__DFF_PN0_ clknet_1_0__leaf_CLK cal_stage EN VSS VSS VIN VIN cal_synced sky130_fd_sc_hd__dfrtp_1
+xclkbuf_0_CLK CLK VSS VSS VIN VIN clknet_0_CLK sky130_fd_sc_hd__clkbuf_2
+xclkbuf_1_0__f_CLK clknet_0_CLK VSS VSS VIN VIN clknet_1_0__leaf_CLK sky130_fd_sc_hd__clkbuf_2
+xclkbuf_1_1__f_CLK clknet_0_CLK VSS VSS VIN VIN clknet_1_1__leaf_CLK sky130_fd_sc_hd__clkbuf_2
+xcode_0___DFFE_PN0P_ clknet_1_1__leaf_CLK _011_ bias_reset_n VSS VSS VIN VIN code_0_ sky130_fd_sc_hd__dfrtp_1
+xcode_1___DFFE_PN0P_ clknet_1_1__leaf_CLK _010_ bias_reset_n VSS VSS VIN VIN code_1_ sky130_fd_sc_hd__dfrtp_1
+xcode_2___DFFE_PN0P_ clknet_1_1__leaf_CLK _015_ bias_reset_n VSS VSS VIN VIN code_2_ sky130_fd_sc_hd__dfrtp_1
+xcode_3___DFFE_PN0P_ clknet_1_0__leaf_CLK _014_ bias_reset_n VSS VSS VIN VIN code_3_ sky130_fd_sc_hd__dfrtp_1
+xcode_4___DFFE_PN1P_ clknet_1_0__leaf_CLK _009_ bias_reset_n VSS VSS VIN VIN code_4_ sky130_fd_sc_hd__dfstp_1
+xcount_0___DFFE_PN0P_ clknet_1_1__leaf_CLK _012_ bias_reset_n VSS VSS VIN VIN count_0_ sky130_fd_sc_hd__dfrtp_1
+xcount_1___DFFE_PN0P_ clknet_1_1__leaf_CLK _018_ bias_reset_n VSS VSS VIN VIN count_1_ sky130_fd_sc_hd__dfrtp_1
+xcount_2___DFFE_PN0P_ clknet_1_1__leaf_CLK _013_ bias_reset_n VSS VSS VIN VIN count_2_ sky130_fd_sc_hd__dfrtp_1
+xcount_3___DFFE_PN0P_ clknet_1_1__leaf_CLK _007_ bias_reset_n VSS VSS VIN VIN count_3_ sky130_fd_sc_hd__dfrtp_1
+xcount_4___DFFE_PN0P_ clknet_1_0__leaf_CLK _017_ bias_reset_n VSS VSS VIN VIN count_4_ sky130_fd_sc_hd__dfrtp_1
+xready_stage__DFF_PN0_ clknet_1_0__leaf_CLK RDY bias_reset_n VSS VSS VIN VIN ready_stage sky130_fd_sc_hd__dfrtp_1
+xready_synced__DFF_PN0_ clknet_1_0__leaf_CLK ready_stage bias_reset_n VSS VSS VIN VIN ready_synced sky130_fd_sc_hd__dfrtp_1
+xsearching__DFFE_PN0P_ clknet_1_0__leaf_CLK _016_ EN VSS VSS VIN VIN searching sky130_fd_sc_hd__dfrtp_1
+xsettled__DFF_PN0_ clknet_1_1__leaf_CLK _000_ bias_reset_n VSS VSS VIN VIN settled sky130_fd_sc_hd__dfrtp_1
 
 * fill and tap cells
 xFILLER_0_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_0_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_0_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_0_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_0_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_0_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_0_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_0_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_0_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_0_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_0_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_0_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_10_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_10_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_71 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_10_75 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_10_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_10_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_0_85 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_0_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_0_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_0_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_10_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_10_17 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_19 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_10_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_10_27 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_10_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_10_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_42 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_52 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_10_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_10_64 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_72 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_80 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_11_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_11_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_11_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_11_12 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_11_14 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_11_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_11_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_11_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_11_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_32 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_1_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_1_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_1_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_2_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_11_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_11_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_11_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_11_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_11_83 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_11_87 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_11_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_11_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_18 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_12_2 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_26 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_44 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_65 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_13_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_15 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_13_43 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_13_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_13_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_13_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_13_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_13_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_14_19 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_27 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_14_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_41 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_49 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_57 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_1_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_1_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_1_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_1_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_2_3 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_2_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_2_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_71 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_2_75 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_2_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_2_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_3_21 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_3_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_3_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_3_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_2_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_2_72 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_2_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_2_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_2_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_2_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_3_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_3_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_3_36 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_3_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_3_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_3_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_4_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_4_22 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_4_26 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_4_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_4_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_4_41 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_4_45 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_4_60 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_4_68 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_4_76 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_4_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_5_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_5_17 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_5_25 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_5_33 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_5_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_5_44 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_5_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_5_54 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_5_65 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_5_73 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_5_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_5_9 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_17 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_25 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_6_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_6_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_6_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_6_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_6_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_71 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_6_75 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_6_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_6_9 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_32 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_7_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_7_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_8_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_8_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_71 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_8_75 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_8_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_8_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_32 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_3_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_3_83 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_3_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_3_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_4_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_4_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_4_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_4_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_4_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_4_64 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_4_84 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_4_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_4_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_4_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_5_32 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_5_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_6_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_6_12 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_6_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_53 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_72 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_6_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_6_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_6_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_7_3 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_42 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_7_5 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_7_65 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_7_87 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_7_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_8_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_8_15 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_8_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_8_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_8_84 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_8_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_9_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_9_58 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_9_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_9_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_9_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_9_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xTAP_TAPCELL_ROW_0_0 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
 xTAP_TAPCELL_ROW_0_1 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_10_11 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_11_12 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_11_13 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_1_2 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_2_3 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_3_4 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_4_5 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_5_6 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_6_7 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_7_8 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_8_9 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
-xTAP_TAPCELL_ROW_9_10 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_0_2 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_10_16 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_10_17 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_11_18 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_12_19 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_12_20 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_13_21 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_14_22 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_14_23 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_14_24 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_1_3 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_2_4 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_2_5 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_3_6 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_4_7 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_4_8 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_5_9 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_6_10 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_6_11 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_7_12 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_8_13 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_8_14 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
+xTAP_TAPCELL_ROW_9_15 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
 
 * routed wire capacitance, coupling included, to VSS
-cwire_EN EN VSS 8.924f
-cwire_ENB ENB VSS 1.110f
-cwire_SEL0 SEL0 VSS 1.323f
-cwire_SEL1 SEL1 VSS 0.732f
-cwire_SEL2 SEL2 VSS 3.298f
-cwire_SEL3 SEL3 VSS 0.557f
-cwire_SEL4 SEL4 VSS 1.376f
-cwire_SEL5 SEL5 VSS 0.846f
-cwire_SEL6 SEL6 VSS 2.419f
-cwire_SEL7 SEL7 VSS 0.668f
-cwire_SELB0 SELB0 VSS 1.923f
-cwire_SELB1 SELB1 VSS 1.843f
-cwire_SELB2 SELB2 VSS 0.966f
-cwire_SELB3 SELB3 VSS 1.176f
-cwire_SELB4 SELB4 VSS 1.625f
-cwire_SELB5 SELB5 VSS 1.546f
-cwire_SELB6 SELB6 VSS 1.939f
-cwire_SELB7 SELB7 VSS 1.438f
-cwire_TRIM0 TRIM0 VSS 4.477f
-cwire_TRIM1 TRIM1 VSS 5.727f
-cwire_TRIM2 TRIM2 VSS 7.735f
-cwire__01_ _01_ VSS 7.134f
-cwire__02_ _02_ VSS 1.738f
-cwire__03_ _03_ VSS 0.983f
-cwire__04_ _04_ VSS 1.457f
-cwire__05_ _05_ VSS 0.838f
-cwire__06_ _06_ VSS 0.978f
-cwire__07_ _07_ VSS 1.822f
-cwire__08_ _08_ VSS 2.388f
-cwire__09_ _09_ VSS 2.448f
-cwire__10_ _10_ VSS 1.073f
-cwire__11_ _11_ VSS 0.643f
-cwire__12_ _12_ VSS 0.760f
-cwire__13_ _13_ VSS 0.749f
+cwire_CAL CAL VSS 0.476f
+cwire_CLK CLK VSS 4.152f
+cwire_CMP CMP VSS 1.977f
+cwire_CMPON CMPON VSS 0.362f
+cwire_CSB0 CSB0 VSS 0.514f
+cwire_CSB1 CSB1 VSS 0.753f
+cwire_CSB2 CSB2 VSS 0.405f
+cwire_CSB3 CSB3 VSS 0.276f
+cwire_DONE DONE VSS 2.265f
+cwire_EN EN VSS 4.457f
+cwire_ENB ENB VSS 0.289f
+cwire_FSB0 FSB0 VSS 0.227f
+cwire_FSB1 FSB1 VSS 0.722f
+cwire_FSB2 FSB2 VSS 0.241f
+cwire_FSB3 FSB3 VSS 0.453f
+cwire_FSB4 FSB4 VSS 0.763f
+cwire_FSB5 FSB5 VSS 0.914f
+cwire_FSB6 FSB6 VSS 0.758f
+cwire_FSB7 FSB7 VSS 1.176f
+cwire_RDY RDY VSS 0.840f
+cwire_TRIM0 TRIM0 VSS 0.704f
+cwire_TRIM1 TRIM1 VSS 0.822f
+cwire_TRIM2 TRIM2 VSS 0.406f
+cwire__000_ _000_ VSS 1.232f
+cwire__001_ _001_ VSS 1.907f
+cwire__002_ _002_ VSS 0.217f
+cwire__003_ _003_ VSS 0.721f
+cwire__004_ _004_ VSS 0.164f
+cwire__005_ _005_ VSS 0.387f
+cwire__006_ _006_ VSS 1.143f
+cwire__007_ _007_ VSS 0.290f
+cwire__008_ _008_ VSS 0.702f
+cwire__009_ _009_ VSS 0.411f
+cwire__010_ _010_ VSS 0.182f
+cwire__011_ _011_ VSS 0.878f
+cwire__012_ _012_ VSS 1.386f
+cwire__013_ _013_ VSS 0.547f
+cwire__014_ _014_ VSS 0.544f
+cwire__015_ _015_ VSS 0.767f
+cwire__016_ _016_ VSS 1.014f
+cwire__017_ _017_ VSS 1.007f
+cwire__018_ _018_ VSS 1.371f
+cwire__019_ _019_ VSS 0.215f
+cwire__020_ _020_ VSS 2.298f
+cwire__021_ _021_ VSS 4.719f
+cwire__022_ _022_ VSS 5.674f
+cwire__023_ _023_ VSS 0.444f
+cwire__024_ _024_ VSS 9.313f
+cwire__025_ _025_ VSS 0.566f
+cwire__026_ _026_ VSS 0.805f
+cwire__027_ _027_ VSS 1.623f
+cwire__028_ _028_ VSS 0.183f
+cwire__029_ _029_ VSS 0.722f
+cwire__030_ _030_ VSS 1.723f
+cwire__031_ _031_ VSS 4.293f
+cwire__032_ _032_ VSS 0.934f
+cwire__033_ _033_ VSS 3.798f
+cwire__034_ _034_ VSS 1.644f
+cwire__035_ _035_ VSS 0.190f
+cwire__036_ _036_ VSS 0.291f
+cwire__037_ _037_ VSS 0.610f
+cwire__038_ _038_ VSS 0.710f
+cwire__039_ _039_ VSS 0.288f
+cwire__040_ _040_ VSS 0.533f
+cwire__041_ _041_ VSS 0.275f
+cwire__042_ _042_ VSS 1.568f
+cwire__043_ _043_ VSS 0.232f
+cwire__044_ _044_ VSS 0.642f
+cwire__045_ _045_ VSS 0.387f
+cwire__046_ _046_ VSS 0.853f
+cwire__047_ _047_ VSS 0.187f
+cwire__048_ _048_ VSS 0.837f
+cwire__049_ _049_ VSS 0.156f
+cwire__050_ _050_ VSS 0.409f
+cwire__051_ _051_ VSS 0.738f
+cwire__052_ _052_ VSS 0.459f
+cwire__053_ _053_ VSS 2.402f
+cwire__054_ _054_ VSS 1.292f
+cwire__055_ _055_ VSS 0.802f
+cwire__056_ _056_ VSS 0.333f
+cwire__057_ _057_ VSS 0.178f
+cwire__058_ _058_ VSS 3.141f
+cwire__059_ _059_ VSS 1.565f
+cwire__060_ _060_ VSS 6.860f
+cwire__061_ _061_ VSS 1.420f
+cwire__062_ _062_ VSS 4.096f
+cwire__063_ _063_ VSS 2.136f
+cwire_clknet_0_CLK clknet_0_CLK VSS 4.040f
+cwire__065_ _065_ VSS 4.971f
+cwire__066_ _066_ VSS 3.099f
+cwire__067_ _067_ VSS 4.351f
+cwire__068_ _068_ VSS 0.869f
+cwire__069_ _069_ VSS 4.824f
+cwire__070_ _070_ VSS 0.097f
+cwire__071_ _071_ VSS 1.788f
+cwire__072_ _072_ VSS 3.361f
+cwire__073_ _073_ VSS 1.646f
+cwire__074_ _074_ VSS 0.981f
+cwire__075_ _075_ VSS 0.750f
+cwire__076_ _076_ VSS 0.915f
+cwire__077_ _077_ VSS 1.122f
+cwire__078_ _078_ VSS 0.214f
+cwire__079_ _079_ VSS 0.611f
+cwire__080_ _080_ VSS 3.385f
+cwire__081_ _081_ VSS 1.998f
+cwire__082_ _082_ VSS 0.274f
+cwire__083_ _083_ VSS 6.415f
+cwire__084_ _084_ VSS 0.583f
+cwire__085_ _085_ VSS 0.332f
+cwire__086_ _086_ VSS 0.322f
+cwire__087_ _087_ VSS 3.380f
+cwire_bias_reset_n bias_reset_n VSS 14.648f
+cwire_cal_previous cal_previous VSS 0.238f
+cwire_cal_stage cal_stage VSS 1.128f
+cwire_cal_synced cal_synced VSS 1.205f
+cwire_code_0_ code_0_ VSS 11.560f
+cwire_code_1_ code_1_ VSS 5.353f
+cwire_code_2_ code_2_ VSS 2.063f
+cwire_code_3_ code_3_ VSS 2.117f
+cwire_code_4_ code_4_ VSS 2.459f
+cwire_count_0_ count_0_ VSS 1.765f
+cwire_count_1_ count_1_ VSS 1.319f
+cwire_count_2_ count_2_ VSS 4.838f
+cwire_count_3_ count_3_ VSS 1.814f
+cwire_count_4_ count_4_ VSS 1.067f
+cwire_ready_stage ready_stage VSS 1.254f
+cwire_ready_synced ready_synced VSS 6.370f
+cwire_searching searching VSS 5.811f
+cwire_settled settled VSS 4.889f
+cwire_clknet_1_0__leaf_CLK clknet_1_0__leaf_CLK VSS 9.260f
+cwire_clknet_1_1__leaf_CLK clknet_1_1__leaf_CLK VSS 11.467f
 .ends mahlo_ctrl

@@ -1,4 +1,4 @@
-"""Trim decoder netlist from the flow's results."""
+"""Trim search register netlist from the flow's results."""
 
 import argparse
 import os
@@ -9,11 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DESIGN = "mahlo_ctrl"
-PORTS = ["VIN", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "ENB",
-         *[f"SEL{tap}" for tap in range(8)], *[f"SELB{tap}" for tap in range(8)]]
+PORTS = ["VIN", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "CAL", "CLK", "RDY", "CMP", "ENB", "DONE", "CMPON",
+         *[f"FSB{tap}" for tap in range(8)], *[f"CSB{group}" for group in range(4)]]
+# ports on the first line of the subcircuit, the selects on the second
+FIRST_LINE_PORTS = 13
 SUPPLIES = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
 HEADER = """\
-* MAHLO trim decoder, generated
+* MAHLO trim search register, generated
 * Written by mahlo/ctrl_netlist.py from the stock OpenROAD flow's final netlist (6_final.v),
 * its fill and tap cells (6_final.def) and its extracted wire capacitance (6_final.spef).
 * Change rtl/mahlo_ctrl.sv or flow/ and run make ctrl-netlist rather than editing this file.
@@ -25,12 +27,26 @@ def results_folder(work):
     return Path(work) / "results" / "sky130hd" / DESIGN / "base"
 
 
-def kit_pins():
-    """Port order of every cell in the kit's SPICE."""
+def kit_text():
+    """The kit's cell SPICE; a missing file fails."""
     if not KIT_SPICE.is_file():
         raise SystemExit(f"ctrl_netlist: no cell SPICE at {KIT_SPICE}; PDK_ROOT must hold sky130A")
-    text = KIT_SPICE.read_text()
+    return KIT_SPICE.read_text()
+
+
+def kit_pins(text=None):
+    """Port order of every cell in the kit's SPICE."""
+    text = kit_text() if text is None else text
     return {name: pins.split() for name, pins in re.findall(r"(?im)^\.subckt\s+(\S+)[ \t]+([^\n]*)$", text)}
+
+
+def kit_transistors(text=None):
+    """Number of transistors in every cell of the kit's SPICE."""
+    text = kit_text() if text is None else text
+    counts = {}
+    for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+        counts[name] = len(re.findall(r"(?im)^[xm]\S*\s.*\bsky130_fd_pr__\w*fet\w*", body))
+    return counts
 
 
 def node(name):
@@ -53,6 +69,11 @@ def logic_cells(verilog):
     return cells
 
 
+def plain_name(name):
+    """Instance name without the escapes of Verilog (a leading backslash) and of DEF (before brackets)."""
+    return name.strip().replace("\\", "")
+
+
 def physical_cells(def_file, instances_in_netlist):
     """Fill, tap and decap cells of the placed design, which the final netlist leaves out."""
     text = def_file.read_text()
@@ -60,7 +81,8 @@ def physical_cells(def_file, instances_in_netlist):
     if not section:
         raise SystemExit(f"ctrl_netlist: no COMPONENTS in {def_file}")
     placed = re.findall(r"(?m)^\s*-\s+(\S+)\s+(\S+)", section[1])
-    return [(instance, master) for instance, master in placed if instance not in instances_in_netlist]
+    known = {plain_name(instance) for instance in instances_in_netlist}
+    return [(instance, master) for instance, master in placed if plain_name(instance) not in known]
 
 
 def wire_capacitance(spef):
@@ -94,9 +116,11 @@ def instance_line(instance, master, connections, pins):
 def netlist(work):
     """The generated subcircuit as text."""
     folder = results_folder(work)
-    pins = kit_pins()
+    text = kit_text()
+    pins = kit_pins(text)
+    devices = kit_transistors(text)
     cells = logic_cells(folder / "6_final.v")
-    extra = physical_cells(folder / "6_final.def", {instance.lstrip("\\").strip() for instance, _, _ in cells})
+    extra = physical_cells(folder / "6_final.def", {instance for instance, _, _ in cells})
     capacitance = wire_capacitance(folder / "6_final.spef")
 
     # Check masters against the kit
@@ -107,7 +131,14 @@ def netlist(work):
     if missing:
         print(f"ctrl_netlist: left out cells without a kit subcircuit: {' '.join(missing)}", file=sys.stderr)
 
-    lines = [HEADER.rstrip("\n"), f".subckt {DESIGN} {' '.join(PORTS[:15])}", f"+ {' '.join(PORTS[15:])}", ""]
+    # Count the transistors that every analog run simulates
+    transistors = sum(devices[master] for _, master, _ in cells)
+    transistors += sum(devices[master] for _, master in extra if master in pins)
+    flip_flops = sum(1 for _, master, _ in cells if re.match(r"sky130_fd_sc_hd__df", master))
+
+    lines = [HEADER.rstrip("\n"),
+             f"* {len(cells)} logic cells, {flip_flops} of them flip-flops, and {transistors} transistors in all.",
+             f".subckt {DESIGN} {' '.join(PORTS[:FIRST_LINE_PORTS])}", f"+ {' '.join(PORTS[FIRST_LINE_PORTS:])}", ""]
 
     lines.append("* logic cells")
     lines += [instance_line(instance, master, connections, pins[master]) for instance, master, connections in cells]
@@ -120,8 +151,8 @@ def netlist(work):
     lines.append("* routed wire capacitance, coupling included, to VSS")
     lines += [f"cwire_{node(net)} {node(net)} VSS {value:.3f}f" for net, value in capacitance]
     lines.append(f".ends {DESIGN}")
-    print(f"ctrl_netlist: {len(cells)} logic cells, {len(extra)} fill and tap cells, {len(capacitance)} wires",
-          file=sys.stderr)
+    print(f"ctrl_netlist: {len(cells)} logic cells ({flip_flops} flip-flops), {len(extra)} fill and tap cells, "
+          f"{len(capacitance)} wires, {transistors} transistors", file=sys.stderr)
     return "\n".join(lines) + "\n"
 
 

@@ -22,10 +22,10 @@ AC_BAND = (10.0, 50e6)
 LOOP_CLOSED_V = 0.05
 R_REFERENCE = 10e3
 DIVIDER_DRIVE = 1.2
-EA = "xdut.xea"
-PASS = "xdut.xpass"
+EA = "xdut.xcore.xea"
+PASS = "xdut.xcore.xpass"
 NODES = {
-    "vin": "vin", "vout": "vout", "vref": "vref", "fb": "fba", "gate": "xdut.gate", "x": f"{EA}.x",
+    "vin": "vin", "vout": "vout", "vref": "vref", "fb": "fba", "gate": "xdut.xcore.gate", "x": f"{EA}.x",
     "fm": f"{EA}.fm", "dm": f"{EA}.dm", "s2": f"{EA}.s2", "sm": f"{EA}.sm", "fo": f"{EA}.fo", "pll": "pll_mid",
 }
 KEYS = ("id", "gm", "gmbs", "gds", "vdsat", "cgg")
@@ -123,11 +123,11 @@ def amplifier_deck(found):
         "* MAHLO model fit: amplifier with its real load, main loop open at AC",
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT}/ip/mahlo.spice",
+        f".include {ROOT}/ip/mahlo_view.spice",
         f".include {ROOT}/benches/load.spice",
         f".param en0=1 iload={REFERENCE_LOAD} vdd={environment('SIGNOFF_VDD')}",
         "vin vin 0 dc {vdd} ac 0",
-        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout vout fbd fba mahlo_open",
+        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout vout fbd fba cal clk done cmpon cmpon mahlo_open_view",
         "",
         "* loop closed at DC through 1 MH, held at AC by 1 F",
         "lbreak fbd fba 1e6",
@@ -176,14 +176,15 @@ def divider_deck():
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT}/benches/load.spice",
-        f".param en0=1 iload=0 vdd={environment('SIGNOFF_VDD')}",
+        f".param en0=0 iload=0 vdd={environment('SIGNOFF_VDD')}",
         "vin vin 0 {vdd}",
         f"vout_src vout 0 dc {DIVIDER_DRIVE} ac 0",
         "itap 0 fb dc 0 ac 0",
-        "xctrl vin 0 en trim0 trim1 trim2 enb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7",
-        "+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 mahlo_ctrl",
-        "xfb vin 0 vout fb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7",
-        "+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 mahlo_fb",
+        "",
+        "* logic held in reset with EN low, which selects the 000 tap whatever its registers hold",
+        "xctrl vin 0 en trim0 trim1 trim2 cal clk en 0 enb done cmpon",
+        "+ fsb0 fsb1 fsb2 fsb3 fsb4 fsb5 fsb6 fsb7 csb0 csb1 csb2 csb3 mahlo_ctrl",
+        "xfb vin 0 vout fb tapref fsb0 fsb1 fsb2 fsb3 fsb4 fsb5 fsb6 fsb7 csb0 csb1 csb2 csb3 mahlo_fb",
         "",
         ".control",
         "op",

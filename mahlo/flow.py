@@ -1,4 +1,4 @@
-"""Stock OpenROAD flow of the trim decoder."""
+"""Stock OpenROAD flow of the trim search register."""
 
 import json
 import os
@@ -36,7 +36,7 @@ METRICS = [
 
 
 def make(folder, *targets, log=None):
-    """Run the flow's make on the decoder's configuration, and fail on a non-zero exit."""
+    """Run the flow's make on the register's configuration, and fail on a non-zero exit."""
     if not os.environ.get("FLOW_HOME"):
         raise SystemExit("flow: FLOW_HOME does not name the OpenROAD flow")
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", *targets]
@@ -137,7 +137,7 @@ def main():
     for corner, libraries in liberty_corners(folder).items():
         figures[f"slack_{corner}_ns"] = slack(folder, corner, libraries)
 
-    # Check the final netlist against the decoder model
+    # Check the final netlist against the register's model
     results = ctrl_netlist.results_folder(folder)
     design = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", results / "6_final.v"]
     options = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]

@@ -56,11 +56,11 @@ def deck(found):
         "* MAHLO headroom",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/ip/mahlo.spice",
+        f".include {ROOT}/ip/mahlo_view.spice",
         f".include {ROOT}/benches/load.spice",
         f".param en0=1 iload={LOAD_MA}m vdd={os.environ['SIGNOFF_VDD']}",
         "vin vin 0 {vdd}",
-        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo",
+        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view",
         ".control",
         "save " + " ".join(vectors),
         "op",
@@ -73,7 +73,7 @@ def deck(found):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = list(devices(subcircuits(), "mahlo", "xdut"))
+    found = list(devices(subcircuits(), "mahlo_view", "xdut"))
     print(f"headroom: {len(found)} transistors at {os.environ['SIGNOFF_CORNER']}, {os.environ['SIGNOFF_VDD']} V, {LOAD_MA:g} mA",
           file=sys.stderr)
     simulate(folder, "headroom", deck(found))

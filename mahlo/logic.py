@@ -11,8 +11,8 @@ RTL = ROOT / "rtl" / "mahlo_ctrl.sv"
 MODEL = ROOT / "tb" / "mahlo_ctrl_model.sv"
 # figure, bench and the number of cases that it must run
 BENCHES = {
-    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 16),
-    "unknown_outputs": (ROOT / "tb" / "mahlo_ctrl_reset_tb.sv", 64),
+    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 32795),
+    "unknown_outputs": (ROOT / "tb" / "mahlo_ctrl_reset_tb.sv", 72),
 }
 
 

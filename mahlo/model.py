@@ -91,8 +91,8 @@ def regulator_deck(title, device, control_head):
 def transistor_deck():
     return regulator_deck("transistors", [
         f".include {fit.environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT}/ip/mahlo.spice",
-        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo",
+        f".include {ROOT}/ip/mahlo_view.spice",
+        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view",
     ], [])
 
 

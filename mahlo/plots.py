@@ -129,7 +129,41 @@ def loadstep_plot(args):
     save(figure, "loadsteps_tt.png")
 
 
-PLOTS = {"noise": noise_plot, "loop": loop_plot, "psrr": psrr_plot, "loadsteps": loadstep_plot}
+def search_plot(args):
+    """VOUT and the divider's code through one whole search in the circuit, tt."""
+    path = args.signoff / "spec" / "searchrun" / "tt" / "search.txt"
+    try:
+        columns = numpy.loadtxt(path)
+    except OSError:
+        raise ValueError(f"{path} is missing; the searchrun bench writes it") from None
+    # wrdata writes time beside every vector: VOUT, DONE, CAL, then FSB0 to FSB7 and CSB0 to CSB3
+    if columns.ndim != 2 or columns.shape[1] != 2 * 15:
+        raise ValueError(f"{path} has {columns.shape} values, not 30 columns")
+    time, vout, done, cal = columns[:, 0] * 1e6, columns[:, 1], columns[:, 3], columns[:, 5]
+    selects = columns[:, 7::2]
+    supply = max(numpy.max(done), numpy.max(cal))
+    low = selects < supply / 2
+    fine = numpy.argmax(low[:, :8], axis=1)
+    coarse = numpy.argmax(low[:, 8:], axis=1)
+    code = 8 * coarse + fine
+    start = numpy.argmax(cal > supply / 2)
+    shown = time >= time[start] - 5
+
+    figure, (top, bottom) = new_figure(2, 1, sharex=True)
+    top.plot(time[shown], vout[shown], linewidth=0.8)
+    top.axhline(1.2, color="k", linewidth=0.5)
+    top.set_ylabel("VOUT (V)", fontsize=8)
+    top.set_title("Trim search at tt, 1 mA, CLK 1 MHz, from CAL to DONE", fontsize=8)
+    bottom.step(time[shown], code[shown], where="post", linewidth=0.8, label="code")
+    bottom.plot(time[shown], 31 * done[shown] / supply, linewidth=0.8, label="DONE")
+    bottom.set_ylabel("code", fontsize=8)
+    bottom.set_xlabel("time (us)", fontsize=8)
+    bottom.legend(fontsize=7)
+    save(figure, "search_tt.png")
+
+
+PLOTS = {"noise": noise_plot, "loop": loop_plot, "psrr": psrr_plot, "loadsteps": loadstep_plot,
+         "search": search_plot}
 
 
 def main(argv=None):

@@ -9,8 +9,8 @@ from pathlib import Path
 from mahlo.headroom import ROOT, device_vector, devices, simulate, subcircuits
 
 LOADS = ("0", "100u", "1m", "10m")
-EA = "xdut.xcore.xea"
-PASS = "xdut.xcore.xpass.xmp"
+EA = "xdut.xcore.xcore.xea"
+PASS = "xdut.xcore.xcore.xpass.xmp"
 KEYS = ("id", "gm", "gmbs", "gds", "vds", "vdsat", "cgg", "css", "cgdo", "cgso", "capbd", "capbs")
 # devices that the budget reads, by their place in the netlist
 ROLES = {
@@ -18,7 +18,7 @@ ROLES = {
     "mirror": f"{EA}.xmmd", "mirror_out": f"{EA}.xmmo", "stage2": f"{EA}.xm5", "standing": f"{EA}.xms",
     "diode": f"{EA}.xmd", "pass": PASS,
 }
-NODES = ("vout", "xdut.xcore.gate", f"{EA}.x", f"{EA}.s2", f"{EA}.sm", f"{EA}.fm", f"{EA}.dm")
+NODES = ("vout", "xdut.xcore.xcore.gate", f"{EA}.x", f"{EA}.s2", f"{EA}.sm", f"{EA}.fm", f"{EA}.dm")
 
 
 def parameter(name, default):
@@ -39,11 +39,11 @@ def deck(found, capacitors, cpll):
         "* MAHLO poles",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/ip/mahlo.spice",
+        f".include {ROOT}/ip/mahlo_view.spice",
         f".include {ROOT}/benches/load.spice",
         f".param en0=1 iload=0 vdd={os.environ['SIGNOFF_VDD']} cpll={cpll}",
         "vin vin 0 {vdd}",
-        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout mahlo",
+        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo_view",
         ".control",
         f"foreach load {' '.join(LOADS)}",
         "  alterparam iload = $load",
@@ -124,7 +124,7 @@ def budget(values, found, capacitors, cpll):
         "f_mirror_mhz": gm_mirror / c_dm / two_pi / 1e6,
         "f_gate_mhz": g_gate / c_gate / two_pi / 1e6,
         "f_unity_mhz": gm1 / cc / two_pi / 1e6,
-        "gate_v": node("xdut.xcore.gate"),
+        "gate_v": node("xdut.xcore.xcore.gate"),
         "x_v": node(f"{EA}.x"),
         "xmco_margin_mv": (abs(device("cascode_out", "vds")) - abs(device("cascode_out", "vdsat"))) * 1e3,
     }
@@ -135,8 +135,8 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     cpll = parameter("cpll", "50p")
     cells = subcircuits()
-    found = list(devices(cells, "mahlo", "xdut"))
-    capacitors = [f"{EA}.xcc", f"{EA}.xcx"] + [f"xdut.xcore.xcout.{words[0].lower()}" for words in cells["mahlo_cout"]
+    found = list(devices(cells, "mahlo_view", "xdut"))
+    capacitors = [f"{EA}.xcc", f"{EA}.xcx"] + [f"xdut.xcore.xcore.xcout.{words[0].lower()}" for words in cells["mahlo_cout"]
                                               if "cap_mim" in " ".join(words)]
     print(f"poles: operating points at {corner}, {os.environ['SIGNOFF_VDD']} V, loads {', '.join(LOADS)}, "
           f"PLL decoupling {cpll * 1e12:g} pF", file=sys.stderr)

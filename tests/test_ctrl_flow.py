@@ -1,4 +1,4 @@
-"""Flow figures of the trim decoder."""
+"""Flow figures of the trim search register."""
 
 import json
 

@@ -6,13 +6,19 @@ import pytest
 
 from mahlo import logic
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not on PATH")
-
 
 def write_bench(folder, body):
     source = folder / "bench.sv"
     source.write_text(f"module bench;\n  initial begin\n{body}    $finish;\n  end\nendmodule\n")
     return [source]
+
+
+# Name a missing Icarus
+# The tests below then fail as well, since nothing here skips, and this one says why.
+
+def test_icarus_is_installed():
+    assert shutil.which("iverilog") is not None, "Icarus Verilog (iverilog) is not on PATH"
+    assert shutil.which("vvp") is not None, "Icarus Verilog (vvp) is not on PATH"
 
 
 # Read the figure of a bench that ran every case

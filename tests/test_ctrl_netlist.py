@@ -1,4 +1,4 @@
-"""Trim decoder netlist generator."""
+"""Trim search register netlist generator."""
 
 import pytest
 
@@ -71,7 +71,9 @@ def test_ports_keep_their_order(tmp_path):
     header = " ".join(line.lstrip("+ ").replace(".subckt mahlo_ctrl ", "") for line in text.splitlines()
                       if line.startswith((".subckt", "+")))
     assert header.split() == ctrl_netlist.PORTS
-    assert header.split()[:7] == ["VIN", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "ENB"]
+    assert header.split()[:13] == ["VIN", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "CAL", "CLK", "RDY", "CMP",
+                                   "ENB", "DONE", "CMPON"]
+    assert header.split()[13:] == [*[f"FSB{tap}" for tap in range(8)], *[f"CSB{group}" for group in range(4)]]
 
 
 # Add fill and tap cells from the placement
@@ -81,6 +83,30 @@ def test_fill_and_tap_cells_are_added_once(tmp_path):
     assert "xFILLER_0_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8" in lines
     assert "xTAP_TAPCELL_ROW_0_0 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1" in lines
     assert sum(line.startswith("x_05_ ") for line in lines) == 1
+
+
+def test_escaped_instance_is_not_added_again(tmp_path):
+    verilog = VERILOG.replace("_06_ (", "\\code[0]$_DFF_PN0_  (")
+    def_text = DEF.replace("- _06_ ", "- code\\[0\\]$_DFF_PN0_ ")
+    lines = ctrl_netlist.netlist(write_results(tmp_path, verilog=verilog, def_text=def_text)).splitlines()
+    assert sum(line.startswith("xcode_0___DFF_PN0_ ") for line in lines) == 1
+
+
+# Count the transistors of the logic cells
+
+def test_transistors_are_counted(tmp_path):
+    lines = ctrl_netlist.netlist(write_results(tmp_path)).splitlines()
+    assert "* 2 logic cells, 0 of them flip-flops, and 6 transistors in all." in lines
+
+
+def test_kit_transistors_count_special_devices():
+    text = (".subckt cell A Y VGND VNB VPB VPWR\n"
+            "X0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=650000u l=150000u\n"
+            "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+            ".ends\n"
+            ".subckt empty VGND VNB VPB VPWR\n"
+            ".ends\n")
+    assert ctrl_netlist.kit_transistors(text) == {"cell": 2, "empty": 0}
 
 
 # Convert wire capacitance to fF

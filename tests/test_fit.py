@@ -192,13 +192,13 @@ def test_transistors_are_found_by_their_nets(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     found = fit.transistors(netlist)
-    assert found["stage2"] == [("xdut.xea.x7", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.x8", "sky130_fd_pr__nfet_01v8")]
-    assert found["input"] == [("xdut.xea.x1", "sky130_fd_pr__nfet_01v8")]
-    assert found["tail"] == [("xdut.xea.xmtb", "sky130_fd_pr__nfet_01v8"), ("xdut.xea.xmtf", "sky130_fd_pr__nfet_01v8"),
-                             ("xdut.xea.xmtt", "sky130_fd_pr__nfet_01v8")]
-    assert found["standing"] == [("xdut.xea.x10", "sky130_fd_pr__pfet_01v8")]
-    assert found["pass"] == [("xdut.xpass.xmp", "sky130_fd_pr__pfet_01v8")]
-    assert fit.vector(*found["pass"][0], "gm") == "@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]"
+    assert found["stage2"] == [("xdut.xcore.xea.x7", "sky130_fd_pr__nfet_01v8"), ("xdut.xcore.xea.x8", "sky130_fd_pr__nfet_01v8")]
+    assert found["input"] == [("xdut.xcore.xea.x1", "sky130_fd_pr__nfet_01v8")]
+    assert found["tail"] == [("xdut.xcore.xea.xmtb", "sky130_fd_pr__nfet_01v8"), ("xdut.xcore.xea.xmtf", "sky130_fd_pr__nfet_01v8"),
+                             ("xdut.xcore.xea.xmtt", "sky130_fd_pr__nfet_01v8")]
+    assert found["standing"] == [("xdut.xcore.xea.x10", "sky130_fd_pr__pfet_01v8")]
+    assert found["pass"] == [("xdut.xcore.xpass.xmp", "sky130_fd_pr__pfet_01v8")]
+    assert fit.vector(*found["pass"][0], "gm") == "@m.xdut.xcore.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]"
 
 
 def test_a_missing_role_fails(tmp_path):

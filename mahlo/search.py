@@ -1,0 +1,262 @@
+"""Trim search benches."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from mahlo.headroom import ROOT, simulate
+
+CODES = 32
+MIDDLE = 16
+SEARCH_LOAD = "1m"
+LINES = (1.62, 1.80, 1.98)
+LOADS = ("0", "1m", "10m")
+# clock of the stepped search, as in the product at its highest rate
+CLOCK = 1e6
+COMPARISONS = 3
+
+
+def log(message):
+    print(f"search: {message}", file=sys.stderr)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"search: {name} is not set")
+    return value
+
+
+def stepped_deck():
+    """The stepped search at the corner, then VOUT over line and load at the code found."""
+    period = 1 / CLOCK
+    stop = COMPARISONS * period
+    selects = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
+    lines = [
+        "* MAHLO stepped trim search",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT}/ip/mahlo.spice",
+        f".include {ROOT}/benches/load.spice",
+        f".param en0=1 iload={SEARCH_LOAD} vdd={environment('SIGNOFF_VDD')} supply={environment('SIGNOFF_VDD')}",
+        f".param code={MIDDLE} fine={{code - 8 * floor(code / 8)}} coarse={{floor(code / 8)}}",
+        "vin vin 0 {supply}",
+        "",
+        "* analog blocks as in mahlo, which wires CC to VOUT and closes the loop at FB",
+        "* mahlo_core is the first level below mahlo's, so a run at the same seed draws the same mismatch.",
+        "xdut vin 0 vref ibias en vout vout fb fb clk cmpon enb rdy cmp " + " ".join(selects) + " mahlo_core",
+        "",
+        "* register stand-in: selects through 1 kOhm at VIN level, low for the code's fine and coarse index",
+    ]
+    for index in range(8):
+        lines.append(f"vfsb{index} fsb{index}_src 0 {{fine == {index} ? 0 : supply}}")
+        lines.append(f"rfsb{index} fsb{index}_src fsb{index} 1k")
+    for group in range(4):
+        lines.append(f"vcsb{group} csb{group}_src 0 {{coarse == {group} ? 0 : supply}}")
+        lines.append(f"rcsb{group} csb{group}_src csb{group} 1k")
+    lines += [
+        "",
+        "* ENB low while EN is high, as the register drives it",
+        "venb enb_src 0 0",
+        "renb enb_src enb 1k",
+        "",
+        "* comparator on, and its clock high first so that the latch starts from reset",
+        "vcmpon cmpon_src 0 {supply}",
+        "rcmpon cmpon_src cmpon 1k",
+        f"vsearch_clk search_clk 0 pulse({{supply}} 0 {period / 2:g} 1n 1n {period / 2 - 1e-9:g} {period:g})",
+        "rsearch_clk search_clk clk 1k",
+        "",
+        ".control",
+        "let result = 0",
+        "let bit = 16",
+        "while bit >= 1",
+        "  let trial = result + bit",
+        "  alterparam code = $&trial",
+        "  reset",
+        f"  tran 10n {stop:g}",
+        "  let votes = 0",
+        "  let k = 1",
+        f"  while k <= {COMPARISONS}",
+        f"    let at = k * {period:g} - {period / 10:g}",
+        "    meas tran seen find v(cmp) at=$&at",
+        "    if seen > 0.5 * v(vin)[0]",
+        "      let votes = votes + 1",
+        "    end",
+        "    let k = k + 1",
+        "  end",
+        "  let settled = v(vout)[length(time) - 1]",
+        "  echo \"step code $&trial votes $&votes vout $&settled\"",
+        f"  if votes < {COMPARISONS // 2 + 1}",
+        "    let result = trial",
+        "  end",
+        "  let bit = floor(bit / 2)",
+        "end",
+        "echo \"found $&result\"",
+        "",
+        "* VOUT over line and load at the code found, comparator off",
+        "alter vcmpon dc = 0",
+        "alterparam code = $&result",
+    ]
+    for supply in LINES:
+        for load in LOADS:
+            lines += [
+                f"alterparam supply = {supply}",
+                f"alterparam iload = {load}",
+                "reset",
+                "op",
+                f"echo \"point {supply} {load} $&v(vout)\"",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_stepped(output):
+    """Code found and VOUT at each line and load from the stepped deck's output."""
+    steps = re.findall(r"(?m)^step code (\d+) votes (\d+) vout (\S+)$", output)
+    found = re.findall(r"(?m)^found (\d+)$", output)
+    points = re.findall(r"(?m)^point (\S+) (\S+) (\S+)$", output)
+    if len(steps) != 5 or len(found) != 1 or len(points) != len(LINES) * len(LOADS):
+        raise SystemExit(f"search: the stepped deck printed {len(steps)} steps, {len(found)} codes and {len(points)} "
+                         f"points, not 5, 1 and {len(LINES) * len(LOADS)}")
+    return int(found[0]), [(int(code), int(votes), float(vout)) for code, votes, vout in steps], \
+        {(float(supply), load): float(vout) for supply, load, vout in points}
+
+
+def stepped(folder):
+    """Run the stepped search and print its figures; return the code found."""
+    log(f"stepped search at {environment('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+    output = simulate(folder, "stepped", stepped_deck())
+    code, steps, points = read_stepped(output)
+    for trial, votes, vout in steps:
+        log(f"code {trial}: {votes} of {COMPARISONS} decisions high, VOUT {vout:.5f} V")
+
+    at_search_load = [abs(vout - 1.2) / 1.2 * 100 for (supply, load), vout in points.items() if load == SEARCH_LOAD]
+    everywhere = [abs(vout - 1.2) / 1.2 * 100 for vout in points.values()]
+    print(f"trim_code = {code}")
+    print(f"after_trim_error_pct = {max(at_search_load):.4f}")
+    print(f"after_trim_line_load_error_pct = {max(everywhere):.4f}")
+    return code
+
+
+# Whole search in the circuit
+
+CAL_AT = 45e-6
+RUN_AFTER_CAL = 62e-6
+SELECTS = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
+
+
+def circuit_deck(title, cal_at, stop, load, measures=()):
+    """The whole IP with its cell netlist: EN at 1 us, CAL at cal_at, CLK at 1 MHz from the start."""
+    probes = " ".join(f"v(xdut.xcore.{name})" for name in SELECTS)
+    lines = [
+        f"* MAHLO trim search in the circuit: {title}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT}/ip/mahlo.spice",
+        f".include {ROOT}/benches/load.spice",
+        f".param vdd={environment('SIGNOFF_VDD')} t_en=1u cal_level={{vdd}} t_cal={cal_at:g} clk_level={{vdd}}"
+        f" f_clk={CLOCK:g} {load}",
+        "vin vin 0 {vdd}",
+        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo",
+        "",
+        ".control",
+        "option method=gear",
+        f"tran 20n {stop:g} 0 20n",
+        "meas tran done_at when v(done) = 0.9 rise=1",
+        *measures,
+        f"wrdata search.txt v(vout) v(done) v(cal) {probes}",
+        "let last = length(time) - 1",
+    ]
+    for name in SELECTS:
+        lines.append(f"echo \"select {name} $&v(xdut.xcore.{name})[$&last]\"")
+    lines += [
+        "echo \"done at $&done_at\"",
+        "echo \"vout $&v(vout)[$&last]\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decode(output, supply):
+    """Code held by the divider's selects at the end of a run, from their levels."""
+    levels = dict(re.findall(r"(?m)^select (\w+) (\S+)$", output))
+    if sorted(levels) != sorted(SELECTS):
+        raise SystemExit("search: a circuit run did not print every select")
+    low = [name for name, level in levels.items() if float(level) < supply / 2]
+    fine = [int(name[3:]) for name in low if name.startswith("fsb")]
+    coarse = [int(name[3:]) for name in low if name.startswith("csb")]
+    if len(fine) != 1 or len(coarse) != 1:
+        raise SystemExit(f"search: the selects at the end are not one fine and one coarse low: {sorted(low)}")
+    return 8 * coarse[0] + fine[0]
+
+
+def circuit(folder, name, title, cal_at, stop, load, measures=()):
+    """Run one whole search in the circuit; return its code, the time from CAL to DONE and its output."""
+    log(f"{title}: transient to {stop * 1e6:g} us")
+    output = simulate(folder, name, circuit_deck(title, cal_at, stop, load, measures))
+    done = re.findall(r"(?m)^done at (\S+)$", output)
+    if len(done) != 1:
+        raise SystemExit(f"search: {title}: DONE did not rise within {stop * 1e6:g} us")
+    return decode(output, float(environment("SIGNOFF_VDD"))), float(done[0]) - cal_at, output
+
+
+def measured(output, name):
+    """One echoed measure of a circuit run."""
+    found = re.findall(rf"(?m)^{name} (\S+)$", output)
+    if len(found) != 1:
+        raise SystemExit(f"search: the circuit run printed no single {name}")
+    return float(found[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--circuit", action="store_true",
+                        help="also run the whole search in the circuit, quiet, with EN and during a load step")
+    options = parser.parse_args()
+    folder = Path(environment("SIGNOFF_DIR"))
+    code = stepped(folder)
+    if not options.circuit:
+        return
+
+    # Quiet search from CAL to DONE at 1 mA, then no load for the current after DONE
+    # The bench's sink lets go of its last microamperes slowly, so its own current is taken off.
+    drop = CAL_AT + RUN_AFTER_CAL
+    stop = drop + 25e-6
+    measures = [
+        f"meas tran before_search avg i(vin) from={CAL_AT - 10e-6:g} to={CAL_AT:g}",
+        f"meas tran during_search avg i(vin) from={CAL_AT + 40e-6:g} to={CAL_AT + 50e-6:g}",
+        f"meas tran after_done avg i(vin) from={stop - 5e-6:g} to={stop:g}",
+        f"meas tran sink_after_done avg i(vload_sense) from={stop - 5e-6:g} to={stop:g}",
+        "let quiescent = after_done + sink_after_done",
+        "echo \"search current $&during_search $&before_search\"",
+        "echo \"after_done $&quiescent\"",
+    ]
+    load = f"iload={SEARCH_LOAD} iload_step=-{SEARCH_LOAD} t_step={drop:g} t_edge=1u t_back=1"
+    quiet, took, output = circuit(folder, "quiet", "quiet search at 1 mA", CAL_AT, stop, load, measures)
+    during, before = re.findall(r"(?m)^search current (\S+) (\S+)$", output)[0]
+    print(f"circuit_code = {quiet}")
+    print(f"search_time_us = {took * 1e6:.2f}")
+    print(f"circuit_code_differs = {int(quiet != code)}")
+    print(f"search_current_ua = {(float(before) - float(during)) * 1e6:.2f}")
+    print(f"iq_after_done_ua = {-measured(output, 'after_done') * 1e6:.2f}")
+
+    # CAL raised together with EN
+    load = f"iload={SEARCH_LOAD}"
+    with_en, took_en, _ = circuit(folder, "with_en", "CAL raised with EN", 1e-6, 1e-6 + RUN_AFTER_CAL + 20e-6, load)
+    print(f"with_en_steps_off = {abs(with_en - quiet)}")
+    print(f"with_en_search_time_us = {took_en * 1e6:.2f}")
+
+    # CAL during a load step, the load rising at the first counted comparison of the first bit
+    first_bit = CAL_AT + took - 20 / CLOCK
+    rise, fall = first_bit + 1 / CLOCK, first_bit + 9 / CLOCK
+    load = f"iload=100u iload_step=9.9m t_step={rise:g} t_edge=1u t_back={fall:g}"
+    step_code, _, _ = circuit(folder, "load_step", "CAL during a 0.1 to 10 mA load step", CAL_AT,
+                              CAL_AT + RUN_AFTER_CAL, load)
+    print(f"load_step_steps_off = {abs(step_code - quiet)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -114,6 +114,42 @@ Frequencies are in MHz and margins in degrees. The ends read 35.5 and 41.6 degre
 
 The price is speed at light load. C_X at 3 pF halves the Miller loop's crossover there, and the peak deviation for a 0.1 to 10 mA load step with 1 us edges and 50 pF rose from 65.5 to 128.1 mV at ss_hot, past the 120 mV of the stretch row.
 
+## Trim search
+
+A search sets the trim code by comparing the divider's fixed 000 tap against VREF with an on-chip clocked comparator. The loop forces FB to VREF plus the amplifier's offset whatever tap is selected, so the search reads TAPREF, which is 0.75 VOUT at every code, and converges where 0.75 VOUT equals VREF plus the comparator's offset. The amplifier's offset and the divider's tap ratios drop out.
+
+| port (top level, after VOUT) | direction | function |
+|---|---|---|
+| CAL | input | a rising edge with EN high starts a search |
+| CLK | input | search clock, 100 kHz to 1 MHz, VIN level; one comparison a period |
+| DONE | output | high once a search has ended; the found code holds until EN falls |
+
+### Divider
+
+The code u has five bits (0 to 31, offset binary) in steps of 2.5 mV at VOUT, and u = 16 is the 000 tap. VOUT rises with u. The static pins select u = 4 t + 16, t being TRIM in two's complement, so their 10 mV steps and their range of -40 to +30 mV are as before. The 32 taps sit in four groups of eight consecutive taps. In the first level a fine index u[2:0] connects tap i of every group to that group's node, and in the second level a coarse index u[4:3] connects one group node to FB. All 36 switches are lvt pfets with their gates at VSS when on, since the taps lie near 0.9 V, where a pfet has 0.9 V of Vsg from a grounded gate at every VIN. FB carries four switches instead of eight transmission gates. A 2.5 mV step is about 92 Ohm of string, below one head of a 2.85 um wide res_high_po (115 Ohm), so each fine segment is four devices in parallel of the old segments' width and about their length. TAPREF is tap 000 itself, a new divider port. The fillers between the lowest tap and the lower coarse units keep the 000 tap at exactly 0.75 for any sheet or head resistance, as before: the devices below tap 000 carry three times the heads and three times the length of those above it.
+
+### Comparator
+
+mahlo_cmp reads TAPREF and VREF each through 100 kOhm or more of res_high_po, so its input capacitance does not load FB (design review, finding M3). An nfet-input preamplifier, biased from NB while the search runs, feeds a latch that decides at CLK's falling edge and holds its decision through the high phase, so that the register samples it at CLK's rising edge. It draws no current outside a search. Its offset is set by the input pair's area against 1.5 mV at 3 sigma.
+
+### Register
+
+The successive-approximation register sits in rtl/mahlo_ctrl.sv beside the decoder and goes through the same flow into the same generated cell netlist. EN low or RDY low resets it, and with no search since the reset u follows TRIM. A CAL edge, synchronised to CLK, starts a search. The search waits until RDY has been high for 32 clocks, since GATE is held about 5 us after RDY and an early decision reads low. Each bit from the most significant down takes four clocks: the trial code is applied, the first comparison after the change is discarded while the loop settles, and the majority of the next three decides the bit (finding M5). A decision that VOUT is high clears the bit. The search ends after 20 clocks with DONE high and the comparator off, and takes 55 to 56 clocks from CAL, 56 us at 1 MHz.
+
+The search finds the highest code whose VOUT lies below the comparator's trip point, so VOUT ends 0 to 2.5 mV below it.
+
+### Budget after trim
+
+| term | at VOUT |
+|---|---|
+| step, one whole step below the trip point at worst | 2.5 mV, 0.21% |
+| comparator offset, 3 sigma, 1.5 mV at its input | 2.0 mV, 0.17% |
+| 000 tap ratio, 3 sigma | 0.12% |
+| line, 1.62 to 1.98 V | 0.08% |
+| sum at the search's load and temperature | 0.58% against the row's 0.7% |
+
+Load regulation, up to 8.2 mV over 0 to 10 mA at ff_hot (model), comes on top wherever the load moves after the search, so the error over line and load after trim is printed beside the row (finding M4).
+
 ## Drawn core
 
 The amplifier and the bias block are drawn by `layout/core.py` (`make layout`), which writes build/gds/mahlo_ea.gds and build/gds/mahlo_bias.gds. Every device comes from the kit's own Magic generators, run in batch, and the script places them in rows with guard rings and wires them on fixed tracks: one met2 track for each net in the channel above a row, and one met3 spine for each net over the rows. No general router is used.
