@@ -38,6 +38,7 @@ xdut vin 0 inp inn nb on clk out mahlo_cmp
 
 * load, the trim logic's flip-flop sampling OUT at CLK's rising edge
 xff clk out 0 0 vlogic vlogic q sky130_fd_sc_hd__dfxtp_1
+cw_out out 0 10f $ estimated wire to the logic, as cw_cmp in ip/mahlo.spice
 
 .control
 save v(vin) v(inp) v(inn) v(inp_src) v(inn_src) v(out) v(clk) v(q) i(vin)
@@ -76,8 +77,9 @@ let kickback_mv = 1e3*kick_up
 if kick_down > kick_up
   let kickback_mv = 1e3*kick_down
 end
-meas tran delay_rise trig v(clk) val=$&half2 fall=1 td=24.5u targ v(out) val=$&half2 rise=1 td=24.5u
-meas tran delay_fall trig v(clk) val=$&half2 fall=1 td=28.5u targ v(out) val=$&half2 fall=1 td=28.5u
+* Look for OUT's edge only from CLK's falling edge on: an OUT that moves early finds no edge and fails.
+meas tran delay_rise trig v(clk) val=$&half2 fall=1 td=24.5u targ v(out) val=$&half2 rise=1 td=25u
+meas tran delay_fall trig v(clk) val=$&half2 fall=1 td=28.5u targ v(out) val=$&half2 fall=1 td=29u
 let delay_ns = 1e9*delay_rise
 if delay_fall > delay_rise
   let delay_ns = 1e9*delay_fall

@@ -65,6 +65,10 @@ xview vin 0 v_en v_trim0 v_trim1 v_trim2 v_cal v_clk v_rdy v_cmp
 + v_enb v_done v_cmpon v_fsb0 v_fsb1 v_fsb2 v_fsb3 v_fsb4 v_fsb5 v_fsb6 v_fsb7 v_csb0 v_csb1 v_csb2 v_csb3
 + mahlo_ctrl_view
 
+* integrate by Gear: with trapezoidal steps of 10 ns the cell netlist's dfstp_1 holding code bit 4
+* fell to 0 at a clock edge with its D and SET_B high, where Gear or 1 ns steps keep it at 1
+.options method=gear
+
 * loads, 3 fF each, about one gate input and its wire
 cl_c_enb c_enb 0 3f
 cl_c_done c_done 0 3f

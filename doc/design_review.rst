@@ -333,6 +333,112 @@ The change of architecture for M1 was read after its first build by one reviewer
      - noise bench at 0, 100 uA, 1, 3 and 10 mA at tt and ss_hot
      - 122.4, 119.4, 100.5, 78.5 and 51.9 uVrms at ss_hot, and 108.0, 105.3, 88.9, 70.1 and 46.9 at tt (`signoff sim signoff/mahlo.toml noise --at iload=...`, extracted core). With the tail of 5 uA from NB the noise was 69.9 uVrms at ss_hot at every load.
 
+Findings of the review of the trim search
+-----------------------------------------
+
+The trim search (divider with a fixed tap, comparator and register) was read before its benches ran by one reviewer who had only the specification and the plan, and who worked by hand estimate (R1 to R12). Findings M3 to M5 come from the review of the built specification above. Runs named ``signoff sim`` were made on the extracted core at the commit that brought the search, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - M3
+     - The comparator's input devices put 0.4 to 1.2 pF on tap 0, within about 1 kOhm of FB, and the FB pole falls to 9 to 20 MHz, costing the main loop 15 to 30 degrees at ff_hot and no load (estimate).
+     - blocks phase_margin
+     - The comparator reads TAPREF and VREF each through 130 kOhm of res_high_po. The loop bench holds VREF at AC in the Miller loop runs, since a biased comparator couples TAPREF to VREF through its input pair and VREF's 10 kOhm source, a second outer loop that the break at FB does not open (failure notes).
+     - rows phase_margin_pll_range and phase_margin_comparator_on, loop bench with the comparator unbiased and biased at 1, 50 and 200 pF, every corner
+     - RESULT_M3
+   * - M4
+     - The after-trim budget left out load regulation, 4.6 mV at tt and 7.6 mV at ff_hot over 0 to 10 mA (model), so a trim at one load end leaves 0.78 to 1.3%.
+     - the after-trim row would fail as planned
+     - 2.5 mV steps, and the error over line and load after the search printed beside the row at the search's load.
+     - rows after_trim_accuracy and after_trim_line_load_accuracy, stepped search, 30 samples at every corner
+     - RESULT_M4
+   * - M5
+     - With CAL raised together with EN every decision reads low while GATE is held, and a load step during a decision can put the code four steps off.
+     - breaks accuracy after a search started at power-up
+     - The search starts 32 clocks after RDY, waits a clock after each code change and decides each bit by a majority of three.
+     - searchrun bench: CAL with EN, and CAL during a 0.1 to 10 mA load step with a 1 us edge; logic bench cases
+     - RESULT_M5
+   * - R1
+     - The fine and coarse pfet switches put 7.6 kOhm at tt and 12.3 kOhm at ss_cold in series with FB, which lowers the FB pole and may cost margin at the ends of the code range.
+     - risks phase_margin_pll_range
+     - None so far.
+     - loop bench at ss_cold with TRIM 100 (code 0), schematic switches
+     - RESULT_R1
+   * - R2
+     - During the start-up ramp a low code selects a tap through the same pfet tree, whose gates sit at VSS while VIN is still low, so the switches may be weak when FB first matters.
+     - risks startup_overshoot
+     - None so far.
+     - startup bench at ss_cold with TRIM 100
+     - RESULT_R2
+   * - R3
+     - An offset of 1.5 mV at 3 sigma needs about 220 um2 of input pair, whose gate capacitance with 100 to 200 kOhm of input resistance slows the comparator's input.
+     - risks cmp_offset
+     - Input pair of 300 um2, input resistors of 130 kOhm (pole near 0.7 MHz, settled 1.5 us after a code change), preamplifier before the latch.
+     - row cmp_offset, 30 samples at every corner; cmp bench
+     - RESULT_R3
+   * - R4
+     - CAL raised before RDY, held high, pulsed for one clock or raised again after DONE could start no search or several.
+     - risks the search
+     - The CAL synchroniser resets low with EN, so CAL raised with EN is an edge. A held CAL starts one search, and a new edge after DONE starts another.
+     - logic bench cases in Icarus
+     - 0 failures in 32,795 cases, among them CAL with EN, CAL with EN and RDY together, CAL before RDY, CAL held high, a one-clock CAL and a second CAL after DONE (``signoff sim signoff/mahlo.toml logic``).
+   * - R5
+     - EN and RDY release the flip-flops' resets asynchronously to CLK.
+     - note
+     - Every flip-flop whose D differs from its reset value at the release is a synchroniser stage (CAL and RDY, two stages each). The code and DONE flip-flops hold their reset values until a synchronised start.
+     - design reading of rtl/mahlo_ctrl.sv
+     - Not simulated for metastability.
+   * - R6
+     - The comparator and a running CLK could raise the quiescent current after a search.
+     - risks quiescent_current
+     - The comparator is biased only while a search runs, and the logic's current is leakage between edges.
+     - row iq_after_search (CLK still running, cell netlist), the iq bench with CAL and CLK low
+     - RESULT_R6
+   * - R7
+     - The register samples CMP at CLK's rising edge, half a period after the comparator's decision, and a short low phase could leave it unsettled.
+     - risks the search at other duty cycles
+     - The comparator decides within a few ns and holds its decision through the high phase in a NOR latch. The SDC times CMP from CLK's falling edge with 150 ns of input delay.
+     - row cmp_delay; flow slack rows
+     - RESULT_R7
+   * - R8
+     - Turning the comparator's tail on kicks TAPREF and VREF.
+     - risks the first decision
+     - The first comparison after each code change is discarded, and the search starts 3 clocks after the CAL edge.
+     - whole search in the circuit at tt
+     - RESULT_R8
+   * - R9
+     - The found code cannot be read out.
+     - note
+     - Later work.
+     - none
+     - Not built.
+   * - R10
+     - The search ends 0 to one step below the trip point, a one-sided error of up to 2.5 mV.
+     - note for the budget
+     - The budget in the as-built architecture, section "Budget after trim", counts a whole step.
+     - row after_trim_accuracy
+     - As M4.
+   * - R11
+     - The user needs the sequence and timing of a search.
+     - note for the datasheet
+     - The datasheet gives the pins, the sequence and a timing figure.
+     - the MAHLO datasheet, section "Trim search"
+     - Written.
+   * - R12
+     - More cases: the whole search at other corners and at 100 kHz, stuck comparator, a gate-level logic bench, and the comparator's inputs swapped.
+     - note
+     - Stuck-high and stuck-low comparator cases are in the logic bench. The digital view is held to the cell netlist by the bench ctrlview at every corner. The swapped comparator inputs are a planted fault.
+     - logic bench; row ctrl_view_mismatches; fault cmp_inputs_swapped
+     - RESULT_R12
+
 Planted faults
 --------------
 

@@ -131,7 +131,7 @@ def loadstep_plot(args):
 
 def search_plot(args):
     """VOUT and the divider's code through one whole search in the circuit, tt."""
-    path = args.signoff / "spec" / "searchrun" / "tt" / "search.txt"
+    path = args.signoff / "spec" / "searchrun" / "tt" / "quiet.txt"
     try:
         columns = numpy.loadtxt(path)
     except OSError:

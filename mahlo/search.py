@@ -16,6 +16,8 @@ LOADS = ("0", "1m", "10m")
 # clock of the stepped search, as in the product at its highest rate
 CLOCK = 1e6
 COMPARISONS = 3
+# hold of each line and load point after the search
+HOLD = 20e-6
 
 
 def log(message):
@@ -30,9 +32,19 @@ def environment(name):
 
 
 def stepped_deck():
-    """The stepped search at the corner, then VOUT over line and load at the code found."""
+    """The stepped search at the corner, then VOUT over line and load at the code found.
+
+    One transient carries the whole run. It stops at the end of each step, where the bench reads the
+    comparator's three decisions, sets the next code on the selects and resumes, as the register
+    does. After the fifth decision the comparator is turned off and VIN and the load step through
+    their points, each held 20 us. Every operating point after the first would start from the
+    junction start in the sign-off tool's hsa mode and need gmin stepping, which the stops avoid.
+    """
     period = 1 / CLOCK
-    stop = COMPARISONS * period
+    step = (1 + COMPARISONS) * period
+    search_end = 5 * step
+    points = [(supply, load) for load in LOADS for supply in LINES]
+    stop = search_end + HOLD * len(points)
     selects = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
     lines = [
         "* MAHLO stepped trim search",
@@ -40,76 +52,132 @@ def stepped_deck():
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT}/ip/mahlo.spice",
         f".include {ROOT}/benches/load.spice",
-        f".param en0=1 iload={SEARCH_LOAD} vdd={environment('SIGNOFF_VDD')} supply={environment('SIGNOFF_VDD')}",
-        f".param code={MIDDLE} fine={{code - 8 * floor(code / 8)}} coarse={{floor(code / 8)}}",
-        "vin vin 0 {supply}",
+        f".param en0=1 iload=0 vdd={environment('SIGNOFF_VDD')}",
+
+        "vin vin 0 {vdd}",
         "",
         "* analog blocks as in mahlo, which wires CC to VOUT and closes the loop at FB",
         "* mahlo_core is the first level below mahlo's, so a run at the same seed draws the same mismatch.",
-        "xdut vin 0 vref ibias en vout vout fb fb clk cmpon enb rdy cmp " + " ".join(selects) + " mahlo_core",
+        "xdut vin 0 vref ibias en vout vout fb fb search_clk cmpon enb rdy cmp " + " ".join(selects) + " mahlo_core",
         "",
-        "* register stand-in: selects through 1 kOhm at VIN level, low for the code's fine and coarse index",
+        "* register stand-in: selects at VIN or VSS through 1 kOhm, at code 16 to start",
     ]
-    for index in range(8):
-        lines.append(f"vfsb{index} fsb{index}_src 0 {{fine == {index} ? 0 : supply}}")
-        lines.append(f"rfsb{index} fsb{index}_src fsb{index} 1k")
-    for group in range(4):
-        lines.append(f"vcsb{group} csb{group}_src 0 {{coarse == {group} ? 0 : supply}}")
-        lines.append(f"rcsb{group} csb{group}_src csb{group} 1k")
+    for name in selects:
+        low = name in ("fsb0", "csb2")
+        lines.append(f"e{name} {name}_src 0 vin 0 {0 if low else 1}")
+        lines.append(f"r{name} {name}_src {name} 1k")
     lines += [
         "",
-        "* ENB low while EN is high, as the register drives it",
+        "* ENB low while EN is high, and the comparator on, as the register drives them",
         "venb enb_src 0 0",
         "renb enb_src enb 1k",
-        "",
-        "* comparator on, and its clock high first so that the latch starts from reset",
-        "vcmpon cmpon_src 0 {supply}",
+        "ecmpon cmpon_src 0 vin 0 1",
         "rcmpon cmpon_src cmpon 1k",
-        f"vsearch_clk search_clk 0 pulse({{supply}} 0 {period / 2:g} 1n 1n {period / 2 - 1e-9:g} {period:g})",
-        "rsearch_clk search_clk clk 1k",
+        "",
+        "* clock for the search only, high first so that the latch starts from reset, falling at each half",
+        "* microsecond, through 1 kOhm with 1 ns edges; held low afterwards, since every clock edge cuts the time step",
+        f"vsearch_clk search_clk_src 0 pwl({clock_points(period, search_end)})",
+        "rsearch_clk search_clk_src search_clk 1k",
+        "",
+        "* load: the sink's reference current, and a bench switch that empties its gate for no load",
+        f"isearch_load 0 load_gate dc {load_reference(SEARCH_LOAD):g}",
+        "rempty load_gate 0 1e12",
         "",
         ".control",
+        "option method=gear",
         "let result = 0",
         "let bit = 16",
+        "let trial = 16",
+        "let ends = 1",
+        f"stop when time > {step:g}",
+        f"tran 10n {stop:g} 0 100n",
         "while bit >= 1",
-        "  let trial = result + bit",
-        "  alterparam code = $&trial",
-        "  reset",
-        f"  tran 10n {stop:g}",
         "  let votes = 0",
         "  let k = 1",
         f"  while k <= {COMPARISONS}",
-        f"    let at = k * {period:g} - {period / 10:g}",
+        f"    let at = (ends - 1) * {step:g} + (k + 1) * {period:g} - {period / 10:g}",
+        "    let seen = -1",
         "    meas tran seen find v(cmp) at=$&at",
-        "    if seen > 0.5 * v(vin)[0]",
+        "    if seen < 0",
+        "      echo \"search: no comparator reading at $&at\"",
+        "      quit 1",
+        "    end",
+        "    let level = v(vin)[length(v(vin)) - 1]",
+        "    if seen > 0.5 * level",
         "      let votes = votes + 1",
         "    end",
         "    let k = k + 1",
         "  end",
-        "  let settled = v(vout)[length(time) - 1]",
+        "  let settled = v(vout)[length(v(vout)) - 1]",
         "  echo \"step code $&trial votes $&votes vout $&settled\"",
         f"  if votes < {COMPARISONS // 2 + 1}",
         "    let result = trial",
         "  end",
         "  let bit = floor(bit / 2)",
+        "  let trial = result + bit",
+        "  if bit < 1",
+        "    let trial = result",
+        "    alter ecmpon gain = 0",
+        "  end",
+        "",
+        "  * next code on the selects",
+        "  let fine = trial - 8 * floor(trial / 8)",
+        "  let coarse = floor(trial / 8)",
+    ]
+    for index in range(8):
+        lines += [f"  if fine eq {index}", f"    alter efsb{index} gain = 0", "  else",
+                  f"    alter efsb{index} gain = 1", "  end"]
+    for group in range(4):
+        lines += [f"  if coarse eq {group}", f"    alter ecsb{group} gain = 0", "  else",
+                  f"    alter ecsb{group} gain = 1", "  end"]
+    lines += [
+        "  let ends = ends + 1",
+        "  delete all",
+        "  if bit >= 1",
+        f"    let next = ends * {step:g}",
+        "    stop when time > $&next",
+        "    resume",
+        "  end",
         "end",
         "echo \"found $&result\"",
         "",
         "* VOUT over line and load at the code found, comparator off",
-        "alter vcmpon dc = 0",
-        "alterparam code = $&result",
     ]
-    for supply in LINES:
-        for load in LOADS:
-            lines += [
-                f"alterparam supply = {supply}",
-                f"alterparam iload = {load}",
-                "reset",
-                "op",
-                f"echo \"point {supply} {load} $&v(vout)\"",
-            ]
+    for index, (supply, load) in enumerate(points):
+        end = search_end + HOLD * (index + 1)
+        lines += [
+            f"alter vin dc = {supply}",
+            f"alter isearch_load dc = {load_reference(load):g}",
+            f"alter rempty = {1e3 if load == '0' else 1e12:g}",
+            "delete all",
+            f"stop when time > {end:g}",
+            "resume",
+            "let settled = v(vout)[length(v(vout)) - 1]",
+            f"echo \"point {supply} {load} $&settled\"",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def clock_points(period, end):
+    """PWL points of a clock that starts high, falls at each half period and stays low from end."""
+    points = ["0 {vdd}"]
+    edge = 1e-9
+    fall = period / 2
+    while fall < end:
+        points += [f"{fall:g} {{vdd}}", f"{fall + edge:g} 0"]
+        rise = fall + period / 2
+        if rise < end:
+            points += [f"{rise:g} 0", f"{rise + edge:g} {{vdd}}"]
+        fall += period
+    return " ".join(points)
+
+
+def load_reference(load):
+    """Reference current of the 100:1 load sink for a load such as '1m'."""
+    scale = {"m": 1e-3, "u": 1e-6}
+    value = float(load[:-1]) * scale[load[-1]] if load[-1] in scale else float(load)
+    return value / 100
 
 
 def read_stepped(output):
@@ -147,33 +215,35 @@ RUN_AFTER_CAL = 62e-6
 SELECTS = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
 
 
-def circuit_deck(title, cal_at, stop, load, measures=()):
-    """The whole IP with its cell netlist: EN at 1 us, CAL at cal_at, CLK at 1 MHz from the start."""
+def circuit_deck(name, title, cal_at, stop, load, measures=(), view=False):
+    """The whole IP, with the logic's cell netlist or its digital view: EN at 1 us, CAL at cal_at, CLK at 1 MHz."""
     probes = " ".join(f"v(xdut.xcore.{name})" for name in SELECTS)
     lines = [
         f"* MAHLO trim search in the circuit: {title}",
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT}/ip/mahlo.spice",
+        f".include {ROOT}/ip/{'mahlo_view' if view else 'mahlo'}.spice",
         f".include {ROOT}/benches/load.spice",
         f".param vdd={environment('SIGNOFF_VDD')} t_en=1u cal_level={{vdd}} t_cal={cal_at:g} clk_level={{vdd}}"
         f" f_clk={CLOCK:g} {load}",
         "vin vin 0 {vdd}",
-        "xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done mahlo",
+        f"xdut vin 0 vref ibias en trim0 trim1 trim2 vout cal clk done {'mahlo_view' if view else 'mahlo'}",
         "",
         ".control",
         "option method=gear",
         f"tran 20n {stop:g} 0 20n",
         "meas tran done_at when v(done) = 0.9 rise=1",
         *measures,
-        f"wrdata search.txt v(vout) v(done) v(cal) {probes}",
+        f"wrdata {name}.txt v(vout) v(done) v(cal) {probes}",
         "let last = length(time) - 1",
     ]
     for name in SELECTS:
-        lines.append(f"echo \"select {name} $&v(xdut.xcore.{name})[$&last]\"")
+        lines.append(f"let level_{name} = v(xdut.xcore.{name})[last]")
+        lines.append(f"echo \"select {name} $&level_{name}\"")
     lines += [
         "echo \"done at $&done_at\"",
-        "echo \"vout $&v(vout)[$&last]\"",
+        "let final = v(vout)[last]",
+        "echo \"vout $&final\"",
         ".endc",
         ".end",
     ]
@@ -193,10 +263,10 @@ def decode(output, supply):
     return 8 * coarse[0] + fine[0]
 
 
-def circuit(folder, name, title, cal_at, stop, load, measures=()):
+def circuit(folder, name, title, cal_at, stop, load, measures=(), view=False):
     """Run one whole search in the circuit; return its code, the time from CAL to DONE and its output."""
-    log(f"{title}: transient to {stop * 1e6:g} us")
-    output = simulate(folder, name, circuit_deck(title, cal_at, stop, load, measures))
+    log(f"{title}: transient to {stop * 1e6:g} us, logic as {'its digital view' if view else 'its cell netlist'}")
+    output = simulate(folder, name, circuit_deck(name, title, cal_at, stop, load, measures, view))
     done = re.findall(r"(?m)^done at (\S+)$", output)
     if len(done) != 1:
         raise SystemExit(f"search: {title}: DONE did not rise within {stop * 1e6:g} us")
@@ -227,7 +297,7 @@ def main():
     stop = drop + 25e-6
     measures = [
         f"meas tran before_search avg i(vin) from={CAL_AT - 10e-6:g} to={CAL_AT:g}",
-        f"meas tran during_search avg i(vin) from={CAL_AT + 40e-6:g} to={CAL_AT + 50e-6:g}",
+        f"meas tran during_search avg i(vin) from={CAL_AT + 10e-6:g} to={CAL_AT + 25e-6:g}",
         f"meas tran after_done avg i(vin) from={stop - 5e-6:g} to={stop:g}",
         f"meas tran sink_after_done avg i(vload_sense) from={stop - 5e-6:g} to={stop:g}",
         "let quiescent = after_done + sink_after_done",
@@ -245,7 +315,8 @@ def main():
 
     # CAL raised together with EN
     load = f"iload={SEARCH_LOAD}"
-    with_en, took_en, _ = circuit(folder, "with_en", "CAL raised with EN", 1e-6, 1e-6 + RUN_AFTER_CAL + 20e-6, load)
+    with_en, took_en, _ = circuit(folder, "with_en", "CAL raised with EN", 1e-6, 1e-6 + RUN_AFTER_CAL + 20e-6, load,
+                                  view=True)
     print(f"with_en_steps_off = {abs(with_en - quiet)}")
     print(f"with_en_search_time_us = {took_en * 1e6:.2f}")
 
@@ -254,7 +325,7 @@ def main():
     rise, fall = first_bit + 1 / CLOCK, first_bit + 9 / CLOCK
     load = f"iload=100u iload_step=9.9m t_step={rise:g} t_edge=1u t_back={fall:g}"
     step_code, _, _ = circuit(folder, "load_step", "CAL during a 0.1 to 10 mA load step", CAL_AT,
-                              CAL_AT + RUN_AFTER_CAL, load)
+                              CAL_AT + RUN_AFTER_CAL, load, view=True)
     print(f"load_step_steps_off = {abs(step_code - quiet)}")
 
 

@@ -40,6 +40,17 @@ LABELS = {
     "flow_slack_fast": "flow, worst slack at the fast corner",
     "ea_gain": "amplifier alone, DC gain into GATE at 10 mA",
     "bias_startup_alone": "bias block alone, current over its running value",
+    "phase_margin_comparator_on": "least phase margin, both loops, comparator biased, {cpll} of PLL decoupling",
+    "after_trim_accuracy": "VOUT error over line at 1 mA after a search at 1 mA, 30 samples",
+    "after_trim_line_load_accuracy": "VOUT error over line and load after a search at 1 mA, 30 samples",
+    "search_in_circuit": "whole search with the cell netlist finds another code than the stepped search",
+    "iq_after_search": "quiescent current after a search, CLK running",
+    "ctrl_view_mismatches": "digital view against the cell netlist, output mismatches",
+    "cmp_offset": "comparator offset at its input, 3 sigma of 30 samples",
+    "cmp_kickback": "comparator kickback at its input",
+    "cmp_off_current": "comparator current with ON low",
+    "cmp_delay": "comparator delay from CLK's falling edge, 0.5 mV overdrive",
+    "cmp_on_current": "comparator current with ON high",
 }
 
 # Sources of command benches that simulate no transistors

@@ -22,6 +22,9 @@ MAHLO is a low-noise, output-capacitorless LDO hard block for the PLL and clock 
 | EN | input | enable, logic level of VIN |
 | TRIM2:0 | input | static trim, two's complement, 10 mV a step at VOUT, 000 gives 1.200 V |
 | VOUT | output | 1.20 V, 0 to 10 mA |
+| CAL | input | a rising edge with EN high starts a trim search |
+| CLK | input | search clock, 100 kHz to 1 MHz; tie low when unused |
+| DONE | output | high once a search has ended; the found code holds until EN falls |
 
 ## Results
 
@@ -81,9 +84,11 @@ You need these tools on PATH: `signoff`, the project's sign-off command, ngspice
 | `make fit` | fits the model's card at every corner into build/model/CORNER and compares its noise with the transistors' |
 | `make loadsteps` | runs the model's load steps from 10 uA to 10 mA, edges from 10 ns to 10 us, at every corner, beside the loadstep bench |
 | `make ripple` | runs the model's PSRR from 10 Hz to 10 MHz at no load and 10 mA at every corner, beside the psrr bench |
-| `make logic` | runs the decoder's Icarus bench and reset test |
-| `make flow` | runs the stock OpenROAD flow on the decoder into build/flow and writes build/flow/mahlo_ctrl.spice |
+| `make logic` | runs the trim search register's Icarus bench and reset test |
+| `make flow` | runs the stock OpenROAD flow on the register into build/flow and writes build/flow/mahlo_ctrl.spice |
 | `make ctrl-netlist` | runs the flow and copies the generated cell netlist over ip/mahlo_ctrl.spice |
+| `python3 -m mahlo.ctrl_view` | writes the register's digital view ip/mahlo_ctrl_view.spice from its cell netlist |
+| `make divider` | types out the divider ip/mahlo_fb.spice with mahlo/divider.py |
 | `make plots` | redraws the datasheet's plots from build/signoff/mahlo, build/model and build/sweeps |
 | `python3 -m mahlo.tables` | writes the figures-by-corner tables of the datasheet from a signoff run |
 | `python3 doc/core_picture.py` | redraws the picture of the drawn core from build/gds |
@@ -94,9 +99,9 @@ The headroom bench's log lists every transistor's margin.
 
 | folder | content |
 |---|---|
-| ip/ | one SPICE subcircuit a block, hand-written except mahlo_ctrl.spice, which mahlo/ctrl_netlist.py generates from the flow, and the top level mahlo.spice |
-| rtl/ | mahlo_ctrl.sv, the trim decoder |
-| tb/ | the decoder's Icarus bench, its reference model and the reset test |
+| ip/ | one SPICE subcircuit a block, hand-written except three generated files: mahlo_ctrl.spice, which mahlo/ctrl_netlist.py writes from the flow, its digital view mahlo_ctrl_view.spice, which mahlo/ctrl_view.py writes from it, and mahlo_fb.spice, which mahlo/divider.py types out; the top level mahlo.spice (analog core, and the core with the cell netlist) and mahlo_view.spice (the core with the digital view, for the analog benches) |
+| rtl/ | mahlo_ctrl.sv, the trim search register and static trim decoder |
+| tb/ | the register's Icarus bench, its reference model and the reset test |
 | flow/ | config.mk, SDC and slack script of the stock OpenROAD flow |
 | model/ | mahlo.va, the Verilog-A model, and its make fragment |
 | sweeps/ | the model's load-step and ripple decks and their make fragment |

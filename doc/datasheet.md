@@ -2,7 +2,7 @@
 
 MAHLO is a 1.20 V, 10 mA low-noise LDO for the PLL and clock domain of a SKY130 SoC. It runs from a 1.62 to 1.98 V rail and is stable on on-chip capacitance alone, with its own 100 pF MIM capacitor beside the PLL domain's decoupling. An NMOS-input folded cascode compares the divided output with a 0.9 V reference and drives an NMOS second stage. The second stage's current flows through a diode-connected PMOS, which the pass device mirrors, so the pass gate is referred to VIN. Cascode Miller compensation carries VOUT through a 2 pF MIM capacitor into the mirror-side folding node of the first stage, which splits the pass-gate pole from the output pole without an off-chip capacitor or its ESR zero. The first stage's tail current follows the pass current, so the loop is slow at light load, where large PLL decoupling slows the Miller loop, and fast at 10 mA, where the noise and supply rejection are specified.
 
-The error amplifier (mahlo_ea) and the bias block (mahlo_bias) are drawn, and the figures below are simulated with those two blocks taken from Magic's capacitance extraction of their layout. The pass device, the divider and the output capacitor with its bleed are hand-written SPICE with estimated wire loads. The control logic is the cell netlist generated from its routed layout in the stock OpenROAD flow, with each routed net's capacitance. This mix is called the extracted core below. The load-step and ripple sweeps use the Verilog-A model fitted at each corner, and say so.
+The error amplifier (mahlo_ea) and the bias block (mahlo_bias) are drawn, and the figures below are simulated with those two blocks taken from Magic's capacitance extraction of their layout. The pass device, the divider and the output capacitor with its bleed are hand-written SPICE with estimated wire loads. The control logic is the cell netlist generated from its routed layout in the stock OpenROAD flow, with each routed net's capacitance. In the analog benches that logic runs as a digital view generated gate for gate from that cell netlist, which a bench of its own holds to the cell netlist at every corner, and the whole search is also run once at tt with the cell netlist itself (see Trim search). This mix is called the extracted core below. The load-step and ripple sweeps use the Verilog-A model fitted at each corner, and say so.
 
 Accuracy is taken before trim, at TRIM = 000, with the reference's error and noise excluded. The reference source is noiseless, but the thermal noise of its 10 kOhm source resistor is kept in the noise figure.
 
@@ -14,7 +14,9 @@ Accuracy is taken before trim, at TRIM = 000, with the reference's error and noi
  IBIAS─┤►[mahlo_bias]══NB,PB,NC,PC,RDY══►[mahlo_ea]──GATE──►[mahlo_pass]──┬── VOUT
  EN ───┤►      │ NBL        VREF──►INP   INN◄──FB──┐   CC◄──────────────────┤
        │       └──────────────────────►[mahlo_cout] (100 pF MIM, bleed)◄───┤
- TRIM2:0 ►[mahlo_ctrl]──SEL7:0, SELB7:0──►[mahlo_fb]◄─────────────────────┘
+ TRIM2:0 ►[mahlo_ctrl]──FSB7:0, CSB3:0──►[mahlo_fb]◄──────────────────────┘
+ CAL,CLK ►   ▲  │ CMPON                        │ TAPREF
+ DONE ◄──────┘  └──────►[mahlo_cmp]◄──────────┘ (VREF on its other input)
 ```
 
 ## Pins
@@ -28,6 +30,9 @@ Accuracy is taken before trim, at TRIM = 000, with the reference's error and noi
 | EN | input | enable, logic level of VIN |
 | TRIM2:0 | input | static trim, two's complement, 10 mV a step at VOUT, 000 gives 1.200 V |
 | VOUT | output | 1.20 V, 0 to 10 mA |
+| CAL | input | a rising edge with EN high starts a trim search, logic level of VIN |
+| CLK | input | search clock, 100 kHz to 1 MHz, logic level of VIN; tie low when unused |
+| DONE | output | high once a search has ended, logic level of VIN; the found code holds until EN falls |
 
 ## Operating conditions
 
@@ -114,14 +119,54 @@ The figures are from the noise bench on the extracted core (`signoff sim signoff
 
 ## Trim and control logic
 
-TRIM2:0 is read as a two's complement code and selects one of eight taps of the divider. Each step moves VOUT by about 10 mV. At tt and 10 mA, TRIM = 001 gave 1.2102 V and TRIM = 111 gave 1.1903 V against 1.2002 V at 000, in the regulate bench on the extracted core (`signoff sim signoff/mahlo.toml regulate --corner tt --at trim0=1`, and with trim1 and trim2 also set to 1). While EN is low the decoder selects the 000 tap whatever TRIM holds, X and Z included.
+TRIM2:0 is read as a two's complement code. With no search since EN rose, it selects one of eight of the divider's 32 taps, every fourth, so each step moves VOUT by about 10 mV. While EN is low the logic selects the 000 tap whatever TRIM holds, X and Z included. FIG_TRIM_STEPS
 
 | TRIM2:0 | 011 | 010 | 001 | 000 | 111 | 110 | 101 | 100 |
 |---|---|---|---|---|---|---|---|---|
 | step | +3 | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
 | nominal VOUT (V) | 1.230 | 1.220 | 1.210 | 1.200 | 1.190 | 1.180 | 1.170 | 1.160 |
 
-The decoder is written in SystemVerilog (rtl/mahlo_ctrl.sv). Its Icarus bench runs all 16 combinations of EN and TRIM against a reference model of the decoder with 0 failures, and its reset test drives EN low with every other input at 0, 1, X and Z with 0 unknown outputs. The kit's stock OpenROAD flow places and routes it on sky130hd in 30 cells of at most three inputs with no routing, DRC or antenna violation, and a worst slack of 4.31 ns at the slow Liberty corner and 4.12 ns at the fast one with a 5% derate (the run named under Figures by corner). Every transistor-level run simulates the cell netlist generated from that routed design, with the capacitance of each routed net.
+The logic is written in SystemVerilog (rtl/mahlo_ctrl.sv). Its Icarus bench checks the static trim, every comparator pattern of a search and the CAL, RDY and EN cases against a reference model, and its reset test drives EN low with every other input at 0, 1, X and Z. The kit's stock OpenROAD flow places and routes it on sky130hd. FIG_LOGIC_FLOW
+
+## Trim search
+
+A search sets VOUT to 1.20 V to within a step of 2.5 mV, correcting the amplifier's offset and the divider's ratio. An on-chip clocked comparator compares the divider's fixed 000 tap, which is 0.75 VOUT at every code, with VREF, and a successive-approximation register steps the 5-bit code from the middle down.
+
+To run a search:
+
+1. Raise EN and keep it high. You may raise CAL at the same time.
+2. Run CLK at 100 kHz to 1 MHz. The register counts 32 clocks after the bias is ready before it starts, so that the amplifier has released its output.
+3. Raise CAL. A rising edge starts one search; holding CAL high starts no second one.
+4. Wait for DONE. Each bit takes four clocks: the code is applied, one clock lets the loop settle, and the majority of the next three comparisons decides the bit. The whole search takes 3 clocks of synchronisation and 20 clocks of decisions after the start.
+5. Stop CLK if you like. The code holds until EN falls. A new rising edge of CAL starts a new search from the middle code.
+
+The register resets, and the static trim returns, when EN falls or when the bias is lost (RDY low). The comparator draws current only while a search runs.
+
+```
+EN    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+CAL   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+CLK   _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+code  =16=========|16 |24 |20 |18 |17 |=found==============
+DONE  ____________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+          RDY + 32 clocks, then 4 clocks a bit
+```
+
+| figure | value | source |
+|---|---|---|
+| VOUT error over line at the search's load (1 mA) after a search, 30 samples | FIG_AFTER_TRIM | extracted core, stepped search |
+| VOUT error over line and load (0 to 10 mA) after the same search, 30 samples | FIG_AFTER_TRIM_LINE_LOAD | extracted core, stepped search |
+| VOUT error over line and load before trim, 30 samples (for comparison) | FIG_BEFORE_TRIM | extracted core |
+| time from CAL to DONE at 1 MHz, bias long settled | FIG_SEARCH_TIME | whole IP with the logic's cell netlist, tt |
+| time from CAL to DONE at 1 MHz, CAL raised with EN | FIG_SEARCH_TIME_EN | whole IP, tt |
+| VIN current added during a search | FIG_SEARCH_CURRENT | whole IP with the logic's cell netlist, tt |
+| quiescent current at no load after DONE, CLK running | FIG_IQ_AFTER | whole IP with the logic's cell netlist, tt |
+| comparator offset at its input, 3 sigma, 30 samples | FIG_CMP_OFFSET | comparator bench, schematic |
+
+The search leaves VOUT up to one step below the comparator's trip point, and it is taken at the load at which it runs. If your load changes after the search, the load regulation comes on top, which the second row shows.
+
+![VOUT and the code during one search](search_tt.png)
+
+FIG_SEARCH_PLOT
 
 ## Stability
 

@@ -207,3 +207,17 @@ With the tail that follows the pass current, the fit's amplifier bench at ss_hot
 
 ## Model: closed regulator at 2.25 V
 After that fix, the model's closed regulator at ss_cold and 10 mA settled at VOUT = 2.25 V, with the noise error at 503%, while the same card had given 1.1975 V before (`signoff sim signoff/mahlo.toml model --corner ss_cold`). The model's pass device holds only in saturation, and its tail share grew with the pass current without bound. The share is now bounded at four times the reference current, and the model reads 1.1975 V and a noise error of 0.04% there.
+
+## Logic in transistors in every analog bench
+With the trim search register's cell netlist (119 cells, about 1,090 transistors) inside every bench, the analog benches slowed by five to forty times at tt on the extracted core: regulate from 13.7 s to 63.7 s, dc from 7.9 s to 324.6 s, noise from 8.8 s to 22.3 s and loop from 125 s to 728 s (`signoff sim signoff/mahlo.toml BENCH --corner tt --samples 0`, the tree before and after, side by side). The register added 5,500 equations to the 2,100 of the regulator, and the matrix load took eight times as long at each iteration. The loop bench also failed: at an operating point with EN and RDY high nothing resets the flip-flops, so the code register started in no defined state and the divider selected no single tap. ngspice's co-simulation of the RTL (`d_cosim` with Icarus) gave no outputs at an operating point, so it could not serve the AC benches either.
+
+The analog benches now simulate the register through a digital view generated gate for gate from the cell netlist (XSPICE primitives, flip-flops starting in their reset state, outputs at VIN or VSS behind 2 kOhm). The cell netlist runs in the whole-IP transient of the search at tt, and the view is compared with the cell netlist output for output on a bench of its own. With the view, regulate and dc read at tt what they read with the cell netlist, to the last printed digit (1.1972 V and 0.2353%), in 10.5 s and 9.7 s.
+
+## Held clock cut the time step
+The first bench surroundings with a CLK pin drove it from a pulse source of zero height when the clock was held. ngspice still breaks the time step at such a pulse's 1 ns edges every microsecond, so the dc bench took 23,551 time points against 1,364 and ran 52 s against 8 s. A held clock now has a 10 s period.
+
+## Miller loop turned by a whole turn with the comparator biased
+With the comparator biased in the loop bench, the Miller loop's return ratio at CC rose from 95 to 273 degrees between 1 kHz and 1 MHz where it had fallen from 88 to -85 degrees unbiased, and its signed margin read 414.7 degrees at 1 pF against 54.7 (`signoff sim signoff/mahlo.toml loop --corner tt --at cmp_on=1`). The least margin then came from the main loop and hid the Miller loop. Holding CLK high, so that the StrongARM latch sits in reset rather than at a balanced operating point, did not change it. The cause was a second outer loop: the biased input pair couples TAPREF to VREF through its gate capacitance, and VREF's 10 kOhm source lets the signal reach the amplifier, so the break at FB no longer opened every outer path. The CC runs now hold VREF at AC with 1 F, as they hold FBA, and the Miller loop reads 54.6 degrees biased against 54.7 unbiased at 1 pF and tt, with the same crossover.
+
+## Stepped search: an operating point a step
+The first stepped search ran each code and each line and load point from its own operating point, after `reset`. In the sign-off tool's hsa mode every operating point starts from the junction start and needed gmin or source stepping, about 2 s each, 27 s a run at tt. The search is now one transient that stops at the end of each step, where the bench reads the comparator and sets the next code, and resumes. With the clock running through the line and load holds it took 34 s, since every clock edge cuts the time step; the clock now stops after the fifth decision, and a run takes 17.5 s with the same code and figures (`signoff sim signoff/mahlo.toml search --corner tt --samples 0`).
