@@ -371,13 +371,13 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - risks phase_margin_pll_range
      - None so far.
      - loop bench at ss_cold with TRIM 100 (code 0), schematic switches
-     - RESULT_R1
+     - 45.7 degrees with 200 pF and 56.7 with 1 pF at code 0, against 45.8 and 57.5 at code 16 (`signoff sim signoff/mahlo.toml loop --corner ss_cold --at trim2=1`, and without). The least margin with 200 pF at ss_cold was 50.0 degrees before the search's divider and comparator came in; which of the two cost the 4 degrees has not been isolated.
    * - R2
      - During the start-up ramp a low code selects a tap through the same pfet tree, whose gates sit at VSS while VIN is still low, so the switches may be weak when FB first matters.
      - risks startup_overshoot
      - None so far.
      - startup bench at ss_cold with TRIM 100
-     - RESULT_R2
+     - 2.03% overshoot at code 0 against 2.29% at code 16, the worst of the bench's two loads (`signoff sim signoff/mahlo.toml startup --corner ss_cold --at trim2=1`, and without). The worst start-up overshoot in the run that closed the decoupling range, before the new divider and comparator, was 0.72% (ff_hot). Which of the two raised it has not been isolated; it stays within the 5% limit.
    * - R3
      - An offset of 1.5 mV at 3 sigma needs about 220 um2 of input pair, whose gate capacitance with 100 to 200 kOhm of input resistance slows the comparator's input.
      - risks cmp_offset
@@ -437,7 +437,7 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - note
      - Stuck-high and stuck-low comparator cases are in the logic bench. The digital view is held to the cell netlist by the bench ctrlview at every corner. The swapped comparator inputs are a planted fault.
      - logic bench; row ctrl_view_mismatches; fault cmp_inputs_swapped
-     - RESULT_R12
+     - 45.7 degrees with 200 pF and 56.7 with 1 pF at code 0, against 45.8 and 57.5 at code 16 (`signoff sim signoff/mahlo.toml loop --corner ss_cold --at trim2=1`, and without). The least margin with 200 pF at ss_cold was 50.0 degrees before the search's divider and comparator came in; which of the two cost the 4 degrees has not been isolated.2
 
 Planted faults
 --------------

@@ -212,6 +212,13 @@ def stepped(folder):
 
 CAL_AT = 45e-6
 RUN_AFTER_CAL = 62e-6
+# load off after the quiet search, and the end of its run, from CAL
+QUIET_DROP = 30e-6
+QUIET_STOP = 50e-6
+# longest time step with the cell netlist, since at 20 ns its quiet search at tt ended six clocks
+# late and one code off, and with the digital view
+CELL_STEP = 5e-9
+VIEW_STEP = 20e-9
 SELECTS = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
 
 
@@ -231,7 +238,7 @@ def circuit_deck(name, title, cal_at, stop, load, measures=(), view=False):
         "",
         ".control",
         "option method=gear",
-        f"tran 20n {stop:g} 0 20n",
+        f"tran 20n {stop:g} 0 {VIEW_STEP if view else CELL_STEP:g}",
         "meas tran done_at when v(done) = 0.9 rise=1",
         *measures,
         f"wrdata {name}.txt v(vout) v(done) v(cal) {probes}",
@@ -293,11 +300,11 @@ def main():
 
     # Quiet search from CAL to DONE at 1 mA, then no load for the current after DONE
     # The bench's sink lets go of its last microamperes slowly, so its own current is taken off.
-    drop = CAL_AT + RUN_AFTER_CAL
-    stop = drop + 25e-6
+    drop = CAL_AT + QUIET_DROP
+    stop = CAL_AT + QUIET_STOP
     measures = [
         f"meas tran before_search avg i(vin) from={CAL_AT - 10e-6:g} to={CAL_AT:g}",
-        f"meas tran during_search avg i(vin) from={CAL_AT + 10e-6:g} to={CAL_AT + 25e-6:g}",
+        f"meas tran during_search avg i(vin) from={CAL_AT + 8e-6:g} to={CAL_AT + 20e-6:g}",
         f"meas tran after_done avg i(vin) from={stop - 5e-6:g} to={stop:g}",
         f"meas tran sink_after_done avg i(vload_sense) from={stop - 5e-6:g} to={stop:g}",
         "let quiescent = after_done + sink_after_done",

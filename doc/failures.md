@@ -221,3 +221,6 @@ With the comparator biased in the loop bench, the Miller loop's return ratio at 
 
 ## Stepped search: an operating point a step
 The first stepped search ran each code and each line and load point from its own operating point, after `reset`. In the sign-off tool's hsa mode every operating point starts from the junction start and needed gmin or source stepping, about 2 s each, 27 s a run at tt. The search is now one transient that stops at the end of each step, where the bench reads the comparator and sets the next code, and resumes. With the clock running through the line and load holds it took 34 s, since every clock edge cuts the time step; the clock now stops after the fifth decision, and a run takes 17.5 s with the same code and figures (`signoff sim signoff/mahlo.toml search --corner tt --samples 0`).
+
+## Whole search with the cell netlist one code off
+The first whole search in the circuit with the logic's cell netlist found code 15 at tt where the stepped search and the same transient with the digital view found 16, and DONE rose at 73.0 us against 67.0 us, six clocks late (`signoff sim signoff/mahlo.toml searchrun --corner tt`, and the same deck run alone with the view). With the time step held to 5 ns the cell netlist found 16 with DONE at 67.0 us. The cause is the integration of the cells' fast internal nodes at 20 ns steps: on its own bench the register's set flip-flop for code bit 4 also lost its state under the trapezoidal rule at 10 ns steps and held it with Gear. The whole-search transients with the cell netlist run with Gear and steps of at most 5 ns.
