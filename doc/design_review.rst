@@ -464,7 +464,15 @@ Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies
      - cc_via.patch, signoff/core.toml
      - lvs of mahlo_ea
      - LVS fails on mahlo_ea
-   * - TRIM0 and TRIM1 swapped in the decoder's RTL
+   * - TRIM0 and TRIM1 swapped where the static trim is merged into the register's code
      - trim_swap.patch, signoff/mahlo.toml
      - logic_bench
-     - 4 failures in the Icarus bench
+     - FAULT_TRIM
+   * - the register deciding its bits from the least significant up
+     - sar_bit_order.patch, signoff/mahlo.toml
+     - logic_bench
+     - FAULT_SAR
+   * - the comparator's inputs swapped at the top level
+     - cmp_inputs_swapped.patch, signoff/mahlo.toml
+     - after_trim_accuracy
+     - FAULT_CMP

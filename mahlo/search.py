@@ -17,7 +17,7 @@ LOADS = ("0", "1m", "10m")
 CLOCK = 1e6
 COMPARISONS = 3
 # hold of each line and load point after the search
-HOLD = 20e-6
+HOLD = 10e-6
 
 
 def log(message):

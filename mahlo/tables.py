@@ -42,6 +42,7 @@ LABELS = {
     "bias_startup_alone": "bias block alone, current over its running value",
     "phase_margin_comparator_on": "least phase margin, both loops, comparator biased, {cpll} of PLL decoupling",
     "after_trim_accuracy": "VOUT error over line at 1 mA after a search at 1 mA, 30 samples",
+    "after_trim_accuracy_nominal": "VOUT error over line at 1 mA after a search at 1 mA, no mismatch",
     "after_trim_line_load_accuracy": "VOUT error over line and load after a search at 1 mA, 30 samples",
     "search_in_circuit": "whole search with the cell netlist finds another code than the stepped search",
     "iq_after_search": "quiescent current after a search, CLK running",

@@ -224,3 +224,14 @@ The first stepped search ran each code and each line and load point from its own
 
 ## Whole search with the cell netlist one code off
 The first whole search in the circuit with the logic's cell netlist found code 15 at tt where the stepped search and the same transient with the digital view found 16, and DONE rose at 73.0 us against 67.0 us, six clocks late (`signoff sim signoff/mahlo.toml searchrun --corner tt`, and the same deck run alone with the view). With the time step held to 5 ns the cell netlist found 16 with DONE at 67.0 us. The cause is the integration of the cells' fast internal nodes at 20 ns steps: on its own bench the register's set flip-flop for code bit 4 also lost its state under the trapezoidal rule at 10 ns steps and held it with Gear. The whole-search transients with the cell netlist run with Gear and steps of at most 5 ns.
+
+## Comparator offset at ff_hot
+The comparator's offset row asks for 1.5 mV at 3 sigma over 30 samples at every corner (`signoff sim signoff/mahlo.toml cmp --corner C --schematic --samples 30`). Three attempts were run:
+
+| attempt | tt | ff_hot | other figures |
+|---|---|---|---|
+| preamplifier with 130 kOhm loads into a StrongARM latch with an 8 um2 input pair | 1.19 mV | no value (three samples failed a measure); sigma about 0.83 mV by hand | kickback 0.34 mV at ff_hot |
+| the latch's input pair at 24 um2 with 6 um2 cross-coupled pairs | not run | -2.8 mV with no mismatch and a failed delay: both latch outputs fell below half VIN before they parted, so set and reset pulsed together | - |
+| the latch's input pair at 16 um2, cross-coupled pairs back at 1 um2 | 1.13 mV | 1.80 mV, missed | kickback 0.67 mV at ff_hot |
+
+The cause was the preamplifier's gain, 10.4 at ff_hot against 16.6 at ss_cold, set by gm/ID times the 0.65 V across its loads, so that the latch's own offset came through. A second resistive-load stage of 2.5 uA a side, with 0.4 pF on its outputs to hold them through the latch's reset, raises the gain to 93 at ff_hot and 151 at tt. The offset is now 0.87, 0.87, 0.90 and 0.91 mV at tt, ss_cold, ss_hot and ff_hot, the kickback at INP fell to 18 uV, and the comparator draws 14.6 to 15.9 uA while a search runs.
