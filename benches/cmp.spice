@@ -44,7 +44,7 @@ cw_out out 0 10f $ estimated wire to the logic, as cw_cmp in ip/mahlo.spice
 save v(vin) v(inp) v(inn) v(inp_src) v(inn_src) v(out) v(clk) v(q) i(vin)
 
 * Run 1: trip point and currents
-tran 20n 232u 0 50n
+tran 20n 232u
 meas tran vsup find v(vin) at=1u
 let half = vsup/2
 meas tran off_avg avg i(vin) from=2u to=9u
@@ -65,7 +65,7 @@ alterparam span=0
 alterparam trip=$&offset_v
 alterparam overdrive=0.5m
 reset
-tran 1n 34u 0 10n
+tran 1n 34u
 meas tran vsup2 find v(vin) at=1u
 let half2 = vsup2/2
 meas tran inp_hi max v(inp) from=14u to=20u

@@ -235,3 +235,6 @@ The comparator's offset row asks for 1.5 mV at 3 sigma over 30 samples at every 
 | the latch's input pair at 16 um2, cross-coupled pairs back at 1 um2 | 1.13 mV | 1.80 mV, missed | kickback 0.67 mV at ff_hot |
 
 The cause was the preamplifier's gain, 10.4 at ff_hot against 16.6 at ss_cold, set by gm/ID times the 0.65 V across its loads, so that the latch's own offset came through. A second resistive-load stage of 2.5 uA a side, with 0.4 pF on its outputs to hold them through the latch's reset, raises the gain to 93 at ff_hot and 151 at tt. The offset is now 0.87, 0.87, 0.90 and 0.91 mV at tt, ss_cold, ss_hot and ff_hot, the kickback at INP fell to 18 uV, and the comparator draws 14.6 to 15.9 uA while a search runs.
+
+## Comparator bench with longer time steps
+To save CI time the comparator bench's ramp was run with time steps of up to 50 ns and its kickback and delay run with up to 10 ns. At ff_hot without mismatch it read the same figures in 12 s against 21 s, but in the full sign-off run the latch of ss_hot sample 9 landed high at the ramp's start, 3.34 mV from its trip point, and the delay measures then found no edge (`signoff run signoff/mahlo.toml` in `make signoff`). The bench takes its default steps again, 20 ns and 1 ns, with which all 120 runs had passed.
