@@ -55,7 +55,8 @@ LABELS = {
 }
 
 # Sources of command benches that simulate no transistors
-BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "OpenROAD flow", "cmp": "comparator schematic",
+                 "ctrlview": "cell netlist against digital view"}
 
 PARAMETER_UNITS = {"cpll": "F"}
 SPICE_PREFIXES = {"f": "f", "p": "p", "n": "n", "u": "u", "m": "m", "k": "k", "meg": "M", "g": "G"}
@@ -128,8 +129,11 @@ def extracted_cells(folder):
 
 
 def split_where(where):
-    """Corner and variant of a values.csv location: 'tt sample 3' or 'ff_hot cpll=30p'."""
-    words = where.split()
+    """Corner and variant of a values.csv location: 'tt sample 3', 'ff_hot cpll=30p' or 'tt, 3sigma of 30 samples'.
+
+    A statistic's bounds are read as the corner's values, so the part after the comma is dropped.
+    """
+    words = where.split(",")[0].split()
     rest = []
     index = 1
     while index < len(words):

@@ -173,3 +173,7 @@ def test_command_line_exits_on_a_bad_run(tmp_path):
     with pytest.raises(SystemExit) as raised:
         tables.main([str(tmp_path / "absent")])
     assert "tables:" in str(raised.value)
+
+
+def test_statistic_location_is_its_corner():
+    assert tables.split_where("ff_hot, 3sigma of 30 samples") == ("ff_hot", "")
