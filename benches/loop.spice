@@ -12,14 +12,10 @@ rcmpon_bench cmpon_src cmponc {cmp_on ? 1k : 1e12}
 rcmpon_logic cmponl cmponc {cmp_on ? 1e12 : 1m}
 
 * clock held high with the comparator on, low otherwise
-* High holds the StrongARM latch in reset, as in half of every search clock. Evaluating with a held
-* clock, its operating point was the balanced, unstable one, whose right-half-plane poles turned the
-* Miller loop's phase by a whole turn.
+* High holds the StrongARM latch in reset, as in half of every search clock, so that no latch sits
+* evaluating at the operating point.
 vclk_loop clk_loop_src 0 {cmp_on * vdd}
 rclk_loop clk_loop_src clk_loop 1k
-
-* comparator's decision held low, since the operating point would also balance its NOR latch
-.nodeset v(xdut.xcore.xcmp.q)=0
 
 * small load kick with a 10 ns edge, beside the bench's load sink
 ikick vout 0 pwl(0 0 4u 0 4.01u {kick})

@@ -65,7 +65,7 @@ def cell_lines(name, cell, pins):
         return [f"{a} {p['A']} {p['X']} view_buffer"]
     if kind in ("nand2", "nand3", "nand4", "nor2", "nor3", "nor4", "and2", "and3", "and4", "or2", "or3", "or4"):
         inputs = " ".join(p[pin] for pin in "ABCD"[: int(kind[-1])])
-        output = p["Y"] if "n" in kind[:2] else p["X"]
+        output = p["Y"] if kind.startswith(("nand", "nor")) else p["X"]
         model = {"nand": "view_nand", "nor": "view_nor", "and": "view_and", "or": "view_or"}[kind[:-1]]
         return [f"{a} [{inputs}] {output} {model}"]
     if kind == "xor2":

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from mahlo.headroom import ROOT, simulate
 
-CODES = 32
 MIDDLE = 16
 SEARCH_LOAD = "1m"
 LINES = (1.62, 1.80, 1.98)
@@ -18,6 +17,8 @@ CLOCK = 1e6
 COMPARISONS = 3
 # hold of each line and load point after the search
 HOLD = 10e-6
+# divider selects, fine then coarse
+SELECTS = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
 
 
 def log(message):
@@ -37,7 +38,7 @@ def stepped_deck():
     One transient carries the whole run. It stops at the end of each step, where the bench reads the
     comparator's three decisions, sets the next code on the selects and resumes, as the register
     does. After the fifth decision the comparator is turned off and VIN and the load step through
-    their points, each held 20 us. Every operating point after the first would start from the
+    their points, each held for HOLD. Every operating point after the first would start from the
     junction start in the sign-off tool's hsa mode and need gmin stepping, which the stops avoid.
     """
     period = 1 / CLOCK
@@ -45,7 +46,6 @@ def stepped_deck():
     search_end = 5 * step
     points = [(supply, load) for load in LOADS for supply in LINES]
     stop = search_end + HOLD * len(points)
-    selects = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
     lines = [
         "* MAHLO stepped trim search",
         f".include {environment('SIGNOFF_HEADER')}",
@@ -58,12 +58,12 @@ def stepped_deck():
         "",
         "* analog blocks as in mahlo, which wires CC to VOUT and closes the loop at FB",
         "* mahlo_core is the first level below mahlo's, so a run at the same seed draws the same mismatch.",
-        "xdut vin 0 vref ibias en vout vout fb fb search_clk cmpon enb rdy cmp " + " ".join(selects) + " mahlo_core",
+        "xdut vin 0 vref ibias en vout vout fb fb search_clk cmpon enb rdy cmp " + " ".join(SELECTS) + " mahlo_core",
         "",
-        "* register stand-in: selects at VIN or VSS through 1 kOhm, at code 16 to start",
+        f"* register stand-in: selects at VIN or VSS through 1 kOhm, at code {MIDDLE} to start",
     ]
-    for name in selects:
-        low = name in ("fsb0", "csb2")
+    for name in SELECTS:
+        low = name in (f"fsb{MIDDLE % 8}", f"csb{MIDDLE // 8}")
         lines.append(f"e{name} {name}_src 0 vin 0 {0 if low else 1}")
         lines.append(f"r{name} {name}_src {name} 1k")
     lines += [
@@ -86,8 +86,8 @@ def stepped_deck():
         ".control",
         "option method=gear",
         "let result = 0",
-        "let bit = 16",
-        "let trial = 16",
+        f"let bit = {MIDDLE}",
+        f"let trial = {MIDDLE}",
         "let ends = 1",
         f"stop when time > {step:g}",
         f"tran 10n {stop:g} 0 100n",
@@ -219,12 +219,11 @@ QUIET_STOP = 50e-6
 # late and one code off, and with the digital view
 CELL_STEP = 5e-9
 VIEW_STEP = 20e-9
-SELECTS = [f"fsb{index}" for index in range(8)] + [f"csb{group}" for group in range(4)]
 
 
 def circuit_deck(name, title, cal_at, stop, load, measures=(), view=False):
     """The whole IP, with the logic's cell netlist or its digital view: EN at 1 us, CAL at cal_at, CLK at 1 MHz."""
-    probes = " ".join(f"v(xdut.xcore.{name})" for name in SELECTS)
+    probes = " ".join(f"v(xdut.xcore.{select})" for select in SELECTS)
     lines = [
         f"* MAHLO trim search in the circuit: {title}",
         f".include {environment('SIGNOFF_HEADER')}",
@@ -244,9 +243,9 @@ def circuit_deck(name, title, cal_at, stop, load, measures=(), view=False):
         f"wrdata {name}.txt v(vout) v(done) v(cal) {probes}",
         "let last = length(time) - 1",
     ]
-    for name in SELECTS:
-        lines.append(f"let level_{name} = v(xdut.xcore.{name})[last]")
-        lines.append(f"echo \"select {name} $&level_{name}\"")
+    for select in SELECTS:
+        lines.append(f"let level_{select} = v(xdut.xcore.{select})[last]")
+        lines.append(f"echo \"select {select} $&level_{select}\"")
     lines += [
         "echo \"done at $&done_at\"",
         "let final = v(vout)[last]",

@@ -27,6 +27,11 @@ def test_and_or_inverter_is_two_primitives():
         "a_002__and [d_a d_b] d__002__n view_and", "a_002_ [d__002__n d_c] d_y view_nor"]
 
 
+def test_and_gate_drives_its_x_pin():
+    pins = {"A": "d_a", "B": "d_b", "X": "d_x"}
+    assert ctrl_view.cell_lines("_004_", "sky130_fd_sc_hd__and2_1", pins) == ["a_004_ [d_a d_b] d_x view_and"]
+
+
 def test_unknown_cell_fails():
     with pytest.raises(SystemExit, match="no digital view"):
         ctrl_view.cell_lines("_003_", "sky130_fd_sc_hd__dlxtp_1", {"D": "d_d", "GATE": "d_g", "Q": "d_q"})
