@@ -131,11 +131,11 @@ The code u has five bits (0 to 31, offset binary) in steps of 2.5 mV at VOUT, an
 
 ### Comparator
 
-mahlo_cmp reads TAPREF and VREF each through 100 kOhm or more of res_high_po, so its input capacitance does not load FB (design review, finding M3). An nfet-input preamplifier, biased from NB while the search runs, feeds a latch that decides at CLK's falling edge and holds its decision through the high phase, so that the register samples it at CLK's rising edge. It draws no current outside a search. Its offset is set by the input pair's area against 1.5 mV at 3 sigma.
+mahlo_cmp reads TAPREF and VREF each through 100 kOhm or more of res_high_po, so its input capacitance does not load FB (design review, finding M3). Two resistor-loaded nfet gain stages, biased from NB while the search runs, feed a StrongARM latch that decides at CLK's falling edge, and a NOR latch holds the decision through the high phase, so that the register samples it at CLK's rising edge. It draws no current outside a search. The first stage's 300 um2 input pair sets the offset, and the second stage (gain about 93 in all at ff_hot) keeps the latch's own offset from coming through (the document "Design failures", section "Comparator offset at ff_hot").
 
 ### Register
 
-The successive-approximation register sits in rtl/mahlo_ctrl.sv beside the decoder and goes through the same flow into the same generated cell netlist. EN low or RDY low resets it, and with no search since the reset u follows TRIM. A CAL edge, synchronised to CLK, starts a search. The search waits until RDY has been high for 32 clocks, since GATE is held about 5 us after RDY and an early decision reads low. Each bit from the most significant down takes four clocks: the trial code is applied, the first comparison after the change is discarded while the loop settles, and the majority of the next three decides the bit (finding M5). A decision that VOUT is high clears the bit. The search ends after 20 clocks with DONE high and the comparator off. With the bias long settled it takes 28 us from CAL to DONE at 1 MHz, and 57 us when CAL rises together with EN (`signoff sim signoff/mahlo.toml searchrun --corner tt`, extracted core, this step's first run).
+The successive-approximation register sits in rtl/mahlo_ctrl.sv beside the decoder and goes through the same flow into the same generated cell netlist. EN low or RDY low resets it, and with no search since the reset u follows TRIM. A CAL edge, synchronised to CLK, starts a search. The search waits until RDY has been high for 32 clocks, since GATE is held about 5 us after RDY and an early decision reads low. Each bit from the most significant down takes four clocks: the trial code is applied, the first comparison after the change is discarded while the loop settles, and the majority of the next three decides the bit (finding M5). A decision that VOUT is high clears the bit. The search ends after 20 clocks with DONE high and the comparator off. With the bias long settled it takes 22 us from CAL to DONE at 1 MHz, and 57 us when CAL rises together with EN (searchrun bench at tt on the extracted core, in the `.ci/run` of commit bb96975 that the datasheet names).
 
 ### Logic in the analog benches
 
@@ -152,6 +152,8 @@ The search finds the highest code whose VOUT lies below the comparator's trip po
 | 000 tap ratio, 3 sigma | 0.12% |
 | line, 1.62 to 1.98 V | 0.08% |
 | sum at the search's load and temperature | 0.58% against the row's 0.7% |
+
+The terms are estimates made before the search's benches ran, from the design values of the step and the comparator's offset limit, the resistor mismatch of the 000 tap, and the dc bench's line figure before trim. The measured error after trim is in the MAHLO datasheet, section "Trim search".
 
 Load regulation, up to 8.2 mV over 0 to 10 mA at ff_hot (model), comes on top wherever the load moves after the search, so the error over line and load after trim is printed beside the row (finding M4).
 
