@@ -28,7 +28,7 @@ pytest:
 # Both configurations read the drawn core from build/gds.
 # Each run prints its time, also when it fails.
 signoff: layout flow model
-	@for config in signoff/core.toml $(CONFIG); do \
+	@for config in signoff/core.toml $(CONFIG) signoff/crossings.toml; do \
 	  echo "signoff run $$config"; start=$$(date +%s); status=0; \
 	  signoff run $$config || status=$$?; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \

@@ -2,11 +2,14 @@
 .subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL
 * NC is reserved for an NMOS cascode and is not used in this cut
 
-* tail, a floor from NB and NBL and a share that follows the pass current
-* The tail sets w_u, which must stay well below the Miller crossover at light load and 200 pF. The NB part
-* runs high at ff_hot and low at ss_cold, as the Miller crossover does, and the NBL part keeps a floor.
-xmtb tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a long NB unit, about 1.6 uA at tt
-xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.25 NBL units, 1.25 uA
+* tail, a floor in proportion to absolute temperature and a share that follows the pass current
+* The floor sets w_u at no load, which must stay below the Miller crossover with 200 pF of PLL decoupling.
+* That crossover times Cc barely moves with temperature or the resistor and capacitor corners, so the floor
+* keeps gm1 of the weak-inversion pair flat over temperature: a Widlar source on NB, whose n U_T ln(K) across
+* its resistor rises with T.
+xmtb tail NB tw VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four NB units, 1.6 uA at tt, 1.2 uA at ss_cold, 2.3 uA at ff_hot
+xrtw tw VSS VSS sky130_fd_pr__res_high_po w=0.69 l=199 $ 94 kOhm, 0.15 V at tt; its mismatch moves only the common mode
+xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 uA from IBIAS, lifts gm1 at ss_hot for the accuracy row
 xmsp sense GATE VIN VIN sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one diode unit, 1/238 of the pass current
 xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 42 uA at 10 mA
 xmtt tail sense VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1/7 of the sense current, about 6 uA at 10 mA

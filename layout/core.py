@@ -324,8 +324,8 @@ def draw_ea(library):
     units = {
         "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
         "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmbn
-        "n_floor": ("nfet_01v8", "w 2.5 l 4"),               # xmtf
-        "n_long": ("nfet_01v8", "w 2 l 8"),                  # xmtb
+        "n_floor": ("nfet_01v8", "w 1 l 4"),                 # xmtf
+        "n_widlar": ("nfet_01v8", "w 8 l 2"),                # xmtb
         "n_track": ("nfet_01v8", "w 1.4 l 1"),               # xmtt
         "n_sense": ("nfet_01v8", "w 5 l 1 nf 2"),            # xmsn
         "mirror": ("nfet_01v8", "w 3.5 l 0.875 nf 2"),       # xmmd, xmmo: four units each, interdigitated
@@ -340,6 +340,7 @@ def draw_ea(library):
         "r_bias": ("res_high_po_2p85", "l 26.13 nx 11 snake 1"),      # xrbp in eleven legs, Magic counts 22.5 um less at the bends
         "r_stage2": ("res_high_po_5p73", "l 2.15"),          # xr5
         "r_shift": ("res_high_po_2p85", "l 24.19 nx 4 snake 1"),      # xrsd in four legs, Magic counts 6.75 um less at the bends
+        "r_widlar": ("res_high_po_0p69", "l 24.91 nx 8 snake 1"),     # xrtw in eight legs, Magic counts 0.27 um less at the bends
         "fold": ("pfet_01v8", "w 15 l 4 nf 2"),              # xmfm, xmfo: two units each, interdigitated
         "cascode": ("pfet_01v8", "w 10 l 0.5 nf 3"),         # xmcm, xmco: two units each
         "p_bias": ("pfet_01v8", "w 10 l 4"),                 # xmbp
@@ -367,7 +368,7 @@ def draw_ea(library):
     # Put the cascodes in the row above the mirror, and the mirror under the spines, to keep dm short
     rows = [
         [("pair", ground), ("pair", a), ("pair", b), ("pair", b), ("pair", a), ("pair", ground),
-         ("n_long", n("tail", "NB", "VSS", "VSS")), ("n_floor", n("tail", "NBL", "VSS", "VSS")),
+         ("n_widlar", n("tail", "NB", "tw", "VSS")), ("n_floor", n("tail", "NBL", "VSS", "VSS")),
          ("n_track", n("tail", "sense", "VSS", "VSS")),
          ("n_sense", n("sense", "sense", "VSS", "VSS", 2)), ("n_bias", n("pbl", "NB", "VSS", "VSS"))],
         [("stage2", n("GATE", "x", "s2", "VSS", 15))] * 4
@@ -383,7 +384,7 @@ def draw_ea(library):
          ("r_fold", spare), ("r_fold", resistor("fold_m", "fm_t")), ("r_fold", resistor("fold_o", "fo_t")),
          ("r_fold", resistor("fold_o", "VIN_star")), ("r_fold", resistor("fold_m", "VIN_star")), ("r_fold", spare),
          ("r_bias", resistor("VIN_star", "pbs")), ("r_stage2", resistor("s2", "VSS_stage2")),
-         ("r_shift", resistor("dm", "dmd"))],
+         ("r_shift", resistor("dm", "dmd")), ("r_widlar", resistor("tw", "VSS"))],
         [("n_short", n("delay", "rdyb", "VSS", "VSS")), ("n_short", n("rdyb", "RDY", "VSS", "VSS")),
          ("n_short", n("ready", "held", "VSS", "VSS")), ("n_slow", n("held", "delay", "VSS", "VSS")),
          ("n_hold", n("x", "held", "VSS", "VSS")), ("n_hold", n("x", "ENB", "VSS", "VSS")),

@@ -31,11 +31,12 @@ NODES = {
 KEYS = ("id", "gm", "gmbs", "gds", "vdsat", "cgg")
 
 # transistors that the fit reads, found by the nets on their terminals: cell, gate or gates, drain and source
-# The tail is a floor on NB and NBL and a share on the pass current's sense diode, and the fit reads their sum.
+# The tail is a floor on NB, through a Widlar resistor, and on NBL, and a share on the pass current's sense
+# diode; the fit reads their sum. A channel net of "*" stands for any net.
 ROLES = {
     "input": ("mahlo_ea", "inp", {"fm", "tail"}),
     "input_out": ("mahlo_ea", "inn", {"fo", "tail"}),
-    "tail": ("mahlo_ea", ("nb", "nbl", "sense"), {"tail", "vss"}),
+    "tail": ("mahlo_ea", ("nb", "nbl", "sense"), {"tail", "*"}),
     "cascode": ("mahlo_ea", "pc", {"dm", "fm"}),
     "cascode_out": ("mahlo_ea", "pc", {"x", "fo"}),
     "mirror": ("mahlo_ea", "dm", {"dmd", "sm"}),
@@ -81,6 +82,13 @@ def subcircuit_lines(path):
     return found
 
 
+def channel_matches(drain, source, channel):
+    """True when a drain and source are the channel's two nets, in either order."""
+    nets = {drain, source}
+    named = channel - {"*"}
+    return named <= nets and len(nets - named) == len(channel) - len(named)
+
+
 def transistors(netlist):
     """Kit MOSFETs of each role as (instance path, model), found by their nets in the netlist under test."""
     cells = subcircuit_lines(netlist)
@@ -94,7 +102,7 @@ def transistors(netlist):
             nets = [word for word in words[1:] if "=" not in word]
             if words[0][0] != "x" or len(nets) != 5 or not re.match(r"sky130_fd_pr__[np]fet", nets[4]):
                 continue
-            if nets[1] in gates and {nets[0], nets[2]} == channel:
+            if nets[1] in gates and channel_matches(nets[0], nets[2], channel):
                 matches.append((f"{INSTANCES[cell]}.{words[0]}", nets[4]))
         if not matches:
             raise SystemExit(f"fit: no transistor of {cell} has its gate on {' or '.join(gates)} and its channel on "

@@ -166,8 +166,9 @@ NETLIST = """* test cells
 .subckt mahlo_ea VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL
 X1 tail INP fm VSS sky130_fd_pr__nfet_01v8 w=10 l=1
 X2 fo INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1
-xmtb tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 $ tail floor from NB
-xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 $ tail floor from NBL
+xmtb tail NB tw VSS sky130_fd_pr__nfet_01v8 W=8 L=2 $ tail floor, a Widlar source on NB
+xrtw tw VSS VSS sky130_fd_pr__res_high_po w=0.69 l=199
+xmtf tail NBL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 $ tail floor from NBL
 xmtt VSS sense tail VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 $ tail share
 xmsn sense sense VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1
 X3 dm PC fm VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5
@@ -199,6 +200,15 @@ def test_transistors_are_found_by_their_nets(tmp_path):
     assert found["standing"] == [("xdut.xcore.xea.x10", "sky130_fd_pr__pfet_01v8")]
     assert found["pass"] == [("xdut.xcore.xpass.xmp", "sky130_fd_pr__pfet_01v8")]
     assert fit.vector(*found["pass"][0], "gm") == "@m.xdut.xcore.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]"
+
+
+def test_channel_wildcard_takes_any_second_net():
+    assert fit.channel_matches("tail", "tw", {"tail", "*"})
+    assert fit.channel_matches("vss", "tail", {"tail", "*"})
+    assert not fit.channel_matches("fm", "tw", {"tail", "*"})
+    assert not fit.channel_matches("tail", "tail", {"tail", "*"})
+    assert fit.channel_matches("fm", "tail", {"tail", "fm"})
+    assert not fit.channel_matches("fm", "vss", {"tail", "fm"})
 
 
 def test_a_missing_role_fails(tmp_path):
