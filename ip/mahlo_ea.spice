@@ -27,8 +27,8 @@ xrbp VIN pbs VSS sky130_fd_pr__res_high_po w=2.85 l=264.88 $ 30 kOhm, six times 
 * Their current error, divided by gm1, is the largest random offset at light load, where the tail is small.
 xmfm fm pbl fm_t VIN sky130_fd_pr__pfet_01v8 W=60 L=4 nf=4 ad=8.7 as=13.05 pd=62.32 ps=93.48 $ gm R about 2, 240 um2 for matching, even fingers for a common centroid
 xmfo fo pbl fo_t VIN sky130_fd_pr__pfet_01v8 W=60 L=4 nf=4 ad=8.7 as=13.05 pd=62.32 ps=93.48 $ matched to xmfm
-xrfm VIN fm_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ 5.2 kOhm, 0.14 V drop keeps 0.35 V at 1.62 V, w 2.85 for matching
-xrfo VIN fo_t VSS sky130_fd_pr__res_high_po w=2.85 l=44.69 $ matched to xrfm
+xrfm VIN fm_t VSS sky130_fd_pr__res_high_po w=5.73 l=91.08 $ 5.2 kOhm, 0.14 V drop keeps 0.35 V at 1.62 V, 522 um2 for matching
+xrfo VIN fo_t VSS sky130_fd_pr__res_high_po w=5.73 l=91.08 $ matched to xrfm
 
 * cascodes, gate PC near VSS, 27 uA each for the Cc pole gm/Cc
 xmcm dm PC fm VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ gm about 0.4 mS
@@ -37,14 +37,14 @@ xmco x PC fo VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74
 * degenerated mirror, its diode's drain shifted down to X's level at light load
 * X sits near 0.5 V at no load and ff 105 C, where the mirror's output would otherwise see 0.4 V less than its diode.
 xrsd dm dmd VSS sky130_fd_pr__res_high_po w=2.85 l=90 $ 10.4 kOhm, 0.3 V at 29 uA
-xmmd dmd dm sm VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 24.5 um2 sets the mirror pole near 50 MHz against its flicker, W/L 32 keeps the diode low at ff 105 C
-xmmo x dm so VSS sky130_fd_pr__nfet_01v8 W=28 L=0.875 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ matched to xmmd
-xrmd sm VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.5 $ 6.2 kOhm, w 2.85 for matching, gm R about 3 for flicker, 0.17 V drop sets the X floor
-xrmo so VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.5 $ matched to xrmd
+xmmd dmd dm sm VSS sky130_fd_pr__nfet_01v8 W=34.32 L=1.07 nf=8 ad=4.976 as=6.2205 pd=36.64 ps=45.8 $ 36.7 um2 against its offset and flicker, which puts the mirror pole near 35 MHz, W/L 32 keeps the diode low at ff 105 C
+xmmo x dm so VSS sky130_fd_pr__nfet_01v8 W=34.32 L=1.07 nf=8 ad=4.976 as=6.2205 pd=36.64 ps=45.8 $ matched to xmmd
+xrmd sm VSS VSS sky130_fd_pr__res_high_po w=5.73 l=108.8 $ 6.2 kOhm, 623 um2 for matching, gm R about 3 for flicker, 0.17 V drop sets the X floor
+xrmo so VSS VSS sky130_fd_pr__res_high_po w=5.73 l=108.8 $ matched to xrmd
 
 * Miller capacitor onto the mirror-side folding node, and the capacitance at X
 * The top plate c0 is on fm, so the bottom plate and its parasitic sit on CC, which the top level ties to VOUT.
-xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u from 2.0 MHz at no load to 4.7 MHz at 10 mA at tt, cascode pole gm_cas / (Cc + C_fm) near 38 MHz
+xcc fm CC sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, f_u from 1.4 MHz at no load to 4.0 MHz at 10 mA at tt, cascode pole gm_cas / (Cc + C_fm) near 38 MHz
 xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF beside the second-stage gate, holds the Miller loop at 1 pF
 
 * second stage into the diode that the pass device mirrors, N = 14

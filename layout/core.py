@@ -324,19 +324,19 @@ def draw_ea(library):
     units = {
         "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
         "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmbn
-        "n_floor": ("nfet_01v8", "w 1 l 4"),                 # xmtf
+        "n_floor": ("nfet_01v8", "w 1 l 4"),               # xmtf
         "n_widlar": ("nfet_01v8", "w 8 l 2"),                # xmtb
         "n_track": ("nfet_01v8", "w 1.4 l 1"),               # xmtt
         "n_sense": ("nfet_01v8", "w 5 l 1 nf 2"),            # xmsn
-        "mirror": ("nfet_01v8", "w 3.5 l 0.875 nf 2"),       # xmmd, xmmo: four units each, interdigitated
+        "mirror": ("nfet_01v8", "w 4.29 l 1.07 nf 2"),       # xmmd, xmmo: four units each, interdigitated
         "stage2": ("nfet_01v8", "w 10 l 0.5 nf 15"),         # xm5 in four units
         "n_short": ("nfet_01v8", "w 1 l 0.15"),              # xmdr, xmri, xmdi2n
         "n_slow": ("nfet_01v8", "w 1 l 0.5"),                # xmdi1n
         "n_hold": ("nfet_01v8", "w 2 l 0.15"),               # xmx1, xmx2
         "n_pull": ("nfet_01v8", "w 2 l 0.5"),                # xmpd
         "n_delay": ("nfet_01v8", "w 10 l 10"),               # xmdcap
-        "r_mirror": ("res_high_po_2p85", "l 26.75"),         # xrmd, xrmo: two halves each, interleaved
-        "r_fold": ("res_high_po_2p85", "l 22.35"),           # xrfm, xrfo: two halves each, interleaved
+        "r_mirror": ("res_high_po_5p73", "l 27.2"),          # xrmd, xrmo: four quarters each, interleaved
+        "r_fold": ("res_high_po_5p73", "l 22.77"),           # xrfm, xrfo: four quarters each, interleaved
         "r_bias": ("res_high_po_2p85", "l 26.13 nx 11 snake 1"),      # xrbp in eleven legs, Magic counts 22.5 um less at the bends
         "r_stage2": ("res_high_po_5p73", "l 2.15"),          # xr5
         "r_shift": ("res_high_po_2p85", "l 24.19 nx 4 snake 1"),      # xrsd in four legs, Magic counts 6.75 um less at the bends
@@ -378,13 +378,16 @@ def draw_ea(library):
          ("cascode", p("dm", "PC", "fm", "VIN", 3)), ("cascode", p("dm", "PC", "fm", "VIN", 3)),
          ("cascode", p("x", "PC", "fo", "VIN", 3)), ("cascode", p("x", "PC", "fo", "VIN", 3)),
          ("p_bias", p("pbl", "pbl", "pbs", "VIN"))],
-        [("r_mirror", spare), ("r_mirror", resistor("mirror_d", "sm")), ("r_mirror", resistor("mirror_o", "so")),
-         ("r_mirror", resistor("mirror_o", "VSS_mirror")), ("r_mirror", resistor("mirror_d", "VSS_mirror")),
-         ("r_mirror", spare),
-         ("r_fold", spare), ("r_fold", resistor("fold_m", "fm_t")), ("r_fold", resistor("fold_o", "fo_t")),
-         ("r_fold", resistor("fold_o", "VIN_star")), ("r_fold", resistor("fold_m", "VIN_star")), ("r_fold", spare),
-         ("r_bias", resistor("VIN_star", "pbs")), ("r_stage2", resistor("s2", "VSS_stage2")),
-         ("r_shift", resistor("dm", "dmd")), ("r_widlar", resistor("tw", "VSS"))],
+        [("r_mirror", spare), ("r_mirror", resistor("mirror_d1", "sm")), ("r_mirror", resistor("mirror_o1", "so")),
+         ("r_mirror", resistor("mirror_o1", "mirror_o2")), ("r_mirror", resistor("mirror_d1", "mirror_d2")),
+         ("r_mirror", resistor("mirror_d3", "mirror_d2")), ("r_mirror", resistor("mirror_o3", "mirror_o2")),
+         ("r_mirror", resistor("mirror_o3", "VSS_mirror")), ("r_mirror", resistor("mirror_d3", "VSS_mirror")),
+         ("r_mirror", spare), ("r_stage2", resistor("s2", "VSS_stage2")), ("r_shift", resistor("dm", "dmd"))],
+        [("r_fold", spare), ("r_fold", resistor("fold_m1", "fm_t")), ("r_fold", resistor("fold_o1", "fo_t")),
+         ("r_fold", resistor("fold_o1", "fold_o2")), ("r_fold", resistor("fold_m1", "fold_m2")),
+         ("r_fold", resistor("fold_m3", "fold_m2")), ("r_fold", resistor("fold_o3", "fold_o2")),
+         ("r_fold", resistor("fold_o3", "VIN_star")), ("r_fold", resistor("fold_m3", "VIN_star")), ("r_fold", spare),
+         ("r_bias", resistor("VIN_star", "pbs")), ("r_widlar", resistor("tw", "VSS"))],
         [("n_short", n("delay", "rdyb", "VSS", "VSS")), ("n_short", n("rdyb", "RDY", "VSS", "VSS")),
          ("n_short", n("ready", "held", "VSS", "VSS")), ("n_slow", n("held", "delay", "VSS", "VSS")),
          ("n_hold", n("x", "held", "VSS", "VSS")), ("n_hold", n("x", "ENB", "VSS", "VSS")),
