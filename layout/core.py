@@ -413,7 +413,7 @@ def draw_ea(library):
             (x0, y0), (x1, y1) = polygon.bounding_box()
             implant.append(tuple(round(value, 3) for value in (reference.origin[0] + x0, reference.origin[1] + y0,
                                                                 reference.origin[0] + x1, reference.origin[1] + y1)))
-    implant.sort()
+    implant.sort(key=lambda box: (box[1], box[0]))
     for before, after in zip(implant, implant[1:]):
         if before[1] == after[1] and 0 < after[0] - before[2] < 0.84:
             top.add(gdstk.rectangle((before[2], before[1]), (after[0], min(before[3], after[3])), layer=86, datatype=20))

@@ -238,3 +238,25 @@ The cause was the preamplifier's gain, 10.4 at ff_hot against 16.6 at ss_cold, s
 
 ## Comparator bench with longer time steps
 To save CI time the comparator bench's ramp was run with time steps of up to 50 ns and its kickback and delay run with up to 10 ns. At ff_hot without mismatch it read the same figures in 12 s against 21 s, but in the full sign-off run the latch of ss_hot sample 9 landed high at the ramp's start, 3.34 mV from its trip point, and the delay measures then found no edge (`signoff run signoff/mahlo.toml` in `make signoff`). The bench takes its default steps again, 20 ns and 1 ns, with which all 120 runs had passed.
+
+## Main loop at the cold crossings with 200 pF
+With 200 pF of PLL decoupling and no load, the main loop had 40.3 degrees at ff, 1.62 V and -20 C with low-sheet passives, and 40.1 degrees at ss at the same point, on the extracted core, while the locked corners read 45.8 degrees or more. No loop run had been made there, since the locked corners pair slow transistors with high passives and fast with low, and take -20 C only at ss. The poles bench on the schematic at every pairing of ss, tt and ff, low and high passives, -20 and 105 C and 1.62 and 1.98 V (`signoff sim` of the poles bench with `--at cpll=200p --schematic`, in a configuration of those 24 corners) showed the cause. The Miller crossover at no load, which is the main loop's second pole, times Cc moved by under 10% with temperature and the passives at one supply, and rose about 28% from 1.62 to 1.98 V with the mirror ratio N. The main loop's crossover, beta gm1 / (2 pi Cc), followed a tail floor from NB, which goes as 1/R, and from IBIAS, and gm/ID of the weak-inversion pair rises as 1/T. The ratio of the two ran from 1.03 (low passives, -20 C, 1.62 V) to 2.1, against about 1.3 for 45 degrees.
+
+The floor is now a Widlar source on NB, whose n U_T ln(K) rises with T, beside 0.4 uA from IBIAS, so gm1 at no load is nearly flat over temperature. Lowering gm1 at no load costs accuracy, since the current errors of the folding sources and the mirror, divided by gm1, set the offset at light load: the first build of this floor read 2.02% at ss_hot and ff_hot (`make signoff`, sample 17). A sensitivity run at ss_hot and no load put 7.3 mV at VOUT at 1 sigma, 3.7 mV from each mirror device, so the degeneration resistors were made 5.73 um wide at twice the length, and the mirror W 34.32 um L 1.07 um at the same W/L, which gives 5.5 mV.
+
+These attempts were run with the loop bench at the crossing corners on the schematic (`signoff sim` with a configuration of the 24 corners above, `--schematic`), as least signed margins in degrees, and with `signoff sim signoff/mahlo.toml` for the other figures at ss_hot (extracted core where it says so).
+
+| attempt | 200 pF, -20 C, 1.62 V, low passives, ff / ss | 1 pF, 105 C, 1.98 V, low passives, ff / ss | other figures |
+|---|---|---|---|
+| as built before: a long NB unit and 1.25 uA from IBIAS, Cc 2 pF, C_X 3 pF | 41.1 / 40.6 | 49.8 / not run | load step 128.4 mV, PSRR at 1 MHz 18.4 dB |
+| Widlar floor over 72 kOhm and 0.38 uA from IBIAS, Cc 2.24 pF, C_X 3.64 pF | 47.9 / 47.5 | 47.7 / not run | accuracy 1.08% over 30 samples at ss_hot and ff_hot |
+| Widlar floor over 79 kOhm and 0.55 uA from IBIAS, Cc 2.4 pF, C_X 4.3 pF | 48.6 / 48.2 | 47.4 / 46.9 | |
+| the same with C_X 4.6 pF | 47.7 / 47.3 | 48.4 / 48.0 | load step 169.0 mV, PSRR at 1 MHz 15.9 dB |
+| Widlar floor over 94 kOhm and 0.42 uA from IBIAS, Cc 2 pF, C_X 3 pF | 48.7 / 48.6 | 49.8 / 49.1 | load step 142.2 mV, PSRR at 1 MHz 17.7 dB; on the extracted core accuracy 2.02% at ss_hot and ff_hot |
+| the same with 0.64 uA from IBIAS, extracted core | 45.4 / not run | not run / 47.6 | accuracy 1.79% at ss_hot, 1.86% at ff_hot |
+| 94 kOhm floor and 0.42 uA, degeneration resistors at 5.73 um, mirror W 34.32 um L 1.07 um, extracted core | 48.3 / 48.2 | 47.5 (ff_hot) / 46.0 | accuracy 1.09% at ss_hot, 1.05% at ff_hot; load step 149.1 mV, PSRR at 1 MHz 16.8 dB |
+
+The last line is the circuit as built. Raising Cc and C_X together lowers the main loop's crossover without touching gm1, but on the extracted core Cc 15% larger cost 6 degrees of the Miller loop at 1 pF and light load, through the cascode pole, and C_X 25% larger cost 2.6 degrees at 200 pF and slowed the load step (194.6 mV at ss_hot with Cc 2.4 pF and C_X 5.1 pF). More current from IBIAS lifts gm1 when cold more than when hot.
+
+## Amplifier layout: implant bridges across two resistor rows
+With the degeneration resistors in two rows, the script's bridges between abutted resistor units' poly-resistor implants were missing, and KLayout's deck found 18 gaps of 0.73 um against rpm.2 (0.84 um) in `signoff run signoff/core.toml`. The script looked for neighbours in a list sorted by x, in which the two rows' units alternate. It now sorts the implants by row and then by x.
