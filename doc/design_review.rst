@@ -265,9 +265,9 @@ The built specification was reviewed with its extracted core, its failure notes 
    * - M1
      - Both loops held 45 degrees only from about 45 to 55 pF of PLL decoupling. With 1 pF the Miller loop read 35.5 degrees at tt and 34.0 at ff_hot at 10 mA, and with 200 pF the main loop read 41.6 and 30.0 degrees at no load, on the extracted core.
      - risks phase_margin in every real PLL domain
-     - The first-stage tail follows the pass current over a floor from NB and NBL, C_X is 3 pF, the folding sources are four times larger, the mirror's degeneration is 6.2 kOhm and a resistor shifts the mirror diode's drain down. The two ends are written as equations in the as-built architecture, section "PLL decoupling from 1 to 200 pF".
+     - The first-stage tail follows the pass current over a floor that rises with absolute temperature, C_X is 3 pF, the folding sources are four times larger, the mirror's degeneration is 6.2 kOhm and a resistor shifts the mirror diode's drain down. The two ends are written as equations in the as-built architecture, section "PLL decoupling from 1 to 200 pF".
      - the own row phase_margin_pll_range, loop bench with 1 and 200 pF at every corner on the extracted core; `make decap` at tt and ff_hot from 1 to 500 pF
-     - 54.5, 57.4, 55.0 and 48.8 degrees with 1 pF and 51.5, 50.0, 56.3 and 51.9 degrees with 200 pF at tt, ss_cold, ss_hot and ff_hot, and 60.6 degrees or more with 50 pF (the signoff run at commit aa11d39). With 500 pF the main loop reads 37.5 degrees at tt. The attempts are in the failure notes.
+     - 53.4, 54.9, 54.0 and 47.5 degrees with 1 pF and 55.9, 56.7, 59.9 and 53.5 degrees with 200 pF at tt, ss_cold, ss_hot and ff_hot, and 59.7 degrees or more with 50 pF (the run named in the datasheet). With 500 pF the main loop reads 41.8 degrees at tt (`make decap` at commit 46d1315). The attempts are in the failure notes.
    * - M2
      - Every point of the dc bench's sweep went through gmin stepping on the extracted core, 195 to 354 s a sample in CI.
      - risks every landing
@@ -353,13 +353,13 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - blocks phase_margin
      - The comparator reads TAPREF and VREF each through 130 kOhm of res_high_po. The loop bench holds VREF at AC in the Miller loop runs, since a biased comparator couples TAPREF to VREF through its input pair and VREF's 10 kOhm source, a second outer loop that the break at FB does not open (failure notes).
      - rows phase_margin_pll_range and phase_margin_comparator_on, loop bench with the comparator unbiased and biased at 1, 50 and 200 pF, every corner
-     - With the comparator unbiased the least margin is 45.8 degrees with 200 pF (ss_cold) and 48.9 with 1 pF (ff_hot), and 59.4 or more with 50 pF. Biased, it is 46.6 degrees with 200 pF (ss_cold) and 48.9 with 1 pF (ff_hot). From the run named in the datasheet (a `.ci/run` of commit bb96975).
+     - With the comparator unbiased the least margin is 53.5 degrees with 200 pF (ff_hot) and 47.5 with 1 pF (ff_hot), and 59.7 or more with 50 pF. Biased, it is 54.1 degrees with 200 pF (ff_hot) and 47.5 with 1 pF (ff_hot). From the run named in the datasheet.
    * - M4
      - The after-trim budget left out load regulation, 4.6 mV at tt and 7.6 mV at ff_hot over 0 to 10 mA (model), so a trim at one load end leaves 0.78 to 1.3%.
      - the after-trim row would fail as planned
      - 2.5 mV steps, and the error over line and load after the search printed beside the row at the search's load.
      - rows after_trim_accuracy and after_trim_line_load_accuracy, stepped search, 30 samples at every corner
-     - 0.298% at worst at the search's load (ff_hot sample 22) against 0.7%, and 1.019% over line and load (ss_hot sample 16), where the same samples read up to 1.793% before trim (ff_hot sample 16), in the run named in the datasheet.
+     - 0.272% at worst at the search's load (ss_hot) against 0.7%, and 0.749% over line and load (ss_hot), where the same samples read up to 1.094% before trim (ss_hot), in the run named in the datasheet.
    * - M5
      - With CAL raised together with EN every decision reads low while GATE is held, and a load step during a decision can put the code four steps off.
      - breaks accuracy after a search started at power-up
@@ -401,7 +401,7 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - risks quiescent_current
      - The comparator is biased only while a search runs, and the logic's current is leakage between edges.
      - row iq_after_search (CLK still running, cell netlist), the iq bench with CAL and CLK low
-     - 290.46 uA at no load after DONE with CLK running, and 16.3 uA more during a search, at tt with the cell netlist; 290.23 uA with CAL and CLK low in the iq bench (run named in the datasheet).
+     - 290.01 uA at no load after DONE with CLK running, and 16.3 uA more during a search, at tt with the cell netlist; 289.78 uA with CAL and CLK low in the iq bench (run named in the datasheet).
    * - C7
      - The register samples CMP at CLK's rising edge, half a period after the comparator's decision, and a short low phase could leave it unsettled.
      - risks the search at other duty cycles
@@ -413,7 +413,7 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - risks the first decision
      - The first comparison after each code change is discarded, and the search starts 3 clocks after the CAL edge.
      - whole search in the circuit at tt
-     - Turning the comparator on moves VOUT by 2.2 mV for under a microsecond, and VOUT is back within 0.1 mV before the first decision (quiet search at tt, the run named in the datasheet).
+     - Turning the comparator on moves VOUT by 1.9 mV for under a microsecond, and VOUT is back within 0.1 mV before the first decision (quiet search at tt, the run named in the datasheet).
    * - C9
      - The found code cannot be read out.
      - note
@@ -437,7 +437,27 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - note
      - Stuck-high and stuck-low comparator cases are in the logic bench. The digital view is held to the cell netlist by the bench ctrlview at every corner. The swapped comparator inputs are a planted fault.
      - logic bench; row ctrl_view_mismatches; fault cmp_inputs_swapped
-     - The digital view differs from the cell netlist in no output at any corner, and the planted comparator fault sends the search to code 0 (3.38 to 3.42% error at every corner). A gate-level Icarus bench and the whole search at other corners and at 100 kHz were not run.
+     - The digital view differs from the cell netlist in no output at any corner, and the planted comparator fault sends the search to code 0 (3.41 to 3.46% error at every corner, run named in the datasheet). A gate-level Icarus bench and the whole search at other corners and at 100 kHz were not run.
+
+Findings from later runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - X1
+     - 200 pF, no load, -20 C, low passives: main loop 40.1 degrees.
+     - blocks phase_margin
+     - Tail floor flat in gm1 over temperature.
+     - row phase_margin_crossings
+     - 48.2 degrees; 46.0 at worst over the crossings (run named in the datasheet).
 
 Planted faults
 --------------
@@ -455,11 +475,11 @@ Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies
    * - Miller capacitor on the output-side folding node, schematic and layout
      - cc_output_side.patch, signoff/mahlo.toml
      - phase_margin
-     - -115.8 degrees at ff_hot, all four corners below 45
+     - -115.6 degrees at ff_hot, all four corners below 45
    * - first-stage mirror xmmd and xmmo at L 0.15 um, schematic and layout
      - mirror_length.patch, signoff/mahlo.toml (two entries)
      - output_noise, and model_flicker_corner from the model bench
-     - 108.4 uVrms at ff_hot, where the noise limit is passed, and 61.9 uVrms or more at the other corners; the fitted flicker corner moves to 2.10 times the corner that reaches the noise limit at ff_hot, against 0.19 to 0.39 without the fault
+     - 112.3 uVrms at ff_hot, where the noise limit is passed, and 63.1 uVrms or more at the other corners; the fitted flicker corner moves to 2.31 times the corner that reaches the noise limit at ff_hot, against 0.17 to 0.32 without the fault
    * - via to the Miller capacitor's top plate left out of the layout
      - cc_via.patch, signoff/core.toml
      - lvs of mahlo_ea
@@ -475,4 +495,4 @@ Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies
    * - the comparator's inputs swapped at the top level
      - cmp_inputs_swapped.patch, signoff/mahlo.toml
      - after_trim_accuracy
-     - the search ends at code 0 at every corner and the nominal after-trim row reads 3.38 to 3.42% against 0.7%. The fault reruns the nominal row, one run a corner, since signoff reruns a fault's row one run at a time and the 120 mismatch runs of after_trim_accuracy took 22 minutes that way.
+     - the search ends at code 0 at every corner and the nominal after-trim row reads 3.41 to 3.46% against 0.7%. The fault reruns the nominal row, one run a corner, since signoff reruns a fault's row one run at a time and the 120 mismatch runs of after_trim_accuracy took 22 minutes that way.

@@ -37,7 +37,7 @@ xmco x PC fo VIN sky130_fd_pr__pfet_01v8 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74
 * degenerated mirror, its diode's drain shifted down to X's level at light load
 * X sits near 0.5 V at no load and ff 105 C, where the mirror's output would otherwise see 0.4 V less than its diode.
 xrsd dm dmd VSS sky130_fd_pr__res_high_po w=2.85 l=90 $ 10.4 kOhm, 0.3 V at 29 uA
-xmmd dmd dm sm VSS sky130_fd_pr__nfet_01v8 W=34.32 L=1.07 nf=8 ad=4.976 as=6.2205 pd=36.64 ps=45.8 $ 36.7 um2 against its offset and flicker, which puts the mirror pole near 35 MHz, W/L 32 keeps the diode low at ff 105 C
+xmmd dmd dm sm VSS sky130_fd_pr__nfet_01v8 W=34.32 L=1.07 nf=8 ad=4.976 as=6.2205 pd=36.64 ps=45.8 $ 36.7 um2 against its offset and flicker, which puts the mirror pole near 41 MHz at tt, W/L 32 keeps the diode low at ff 105 C
 xmmo x dm so VSS sky130_fd_pr__nfet_01v8 W=34.32 L=1.07 nf=8 ad=4.976 as=6.2205 pd=36.64 ps=45.8 $ matched to xmmd
 xrmd sm VSS VSS sky130_fd_pr__res_high_po w=5.73 l=108.8 $ 6.2 kOhm, 623 um2 for matching, gm R about 3 for flicker, 0.17 V drop sets the X floor
 xrmo so VSS VSS sky130_fd_pr__res_high_po w=5.73 l=108.8 $ matched to xrmd

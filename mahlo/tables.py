@@ -21,6 +21,7 @@ LABELS = {
     "output_noise": "output noise, 10 Hz to 100 kHz, 10 mA",
     "phase_margin": "least phase margin, both loops, 0 to 10 mA",
     "phase_margin_pll_range": "least phase margin, both loops, with {cpll} of PLL decoupling",
+    "phase_margin_crossings": "least phase margin, both loops, with {cpll} of PLL decoupling",
     "psrr_10k": "PSRR at 10 kHz, 10 mA",
     "psrr_1m": "PSRR at 1 MHz, 10 mA",
     "quiescent_current": "quiescent current, no load",

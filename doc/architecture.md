@@ -9,7 +9,7 @@ This page follows the plan in the MAHLO architecture document and states where t
 | block | ports | content |
 |---|---|---|
 | mahlo_bias | VIN VSS IBIAS EN ENB NB PB NC PC NBL RDY | constant-gm beta multiplier (res_high_po), start-up kick from IBIAS switched off by a detector, RDY flag, IBIAS diode for the bleed (NBL), EN clamps |
-| mahlo_ea | VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL | folded cascode with a tail that follows the pass current, second stage, diode, Cc, C_X, GATE and X hold switches |
+| mahlo_ea | VIN VSS INP INN CC GATE NB PB NC PC RDY EN ENB NBL | folded cascode with a tail that follows the pass current over a floor in proportion to absolute temperature, second stage, diode, Cc, C_X, GATE and X hold switches |
 | mahlo_pass | VIN GATE VOUT | pfet_01v8, W 1200 um, L 0.2 um |
 | mahlo_fb | VIN VSS VOUT FB TAPREF FSB0..7 CSB0..3 | res_high_po string, 20 uA, 32 taps in four groups of eight through two levels of lvt pfet switches, and the fixed 000 tap TAPREF; typed out by mahlo/divider.py |
 | mahlo_cout | VIN VSS VOUT NBL EN | 100 pF cap_mim_m3_1 and a 123 uA bleed mirrored from IBIAS, switched by EN |
@@ -18,9 +18,9 @@ This page follows the plan in the MAHLO architecture document and states where t
 
 ## Differences from the plan
 
-1. First-stage loads are resistor-degenerated instead of large low-gm/ID devices. The PMOS folding sources (30 uA each, W 60 um, L 4 um, 240 um2 for matching) carry 5.2 kOhm of res_high_po to VIN and the NMOS mirror (about 28 uA a side) 6.2 kOhm to VSS, all 2.85 um wide, one of the kit's characterised widths, for matching. Degeneration cuts the devices' flicker by (1 + gm R) squared, so the mirror can be small (24.5 um2 a device, W 28 um, L 0.875 um) and its pole, near 50 MHz at tt, sits above the Miller loop crossover. A smaller mirror raises that pole further but its flicker then sets the noise (77 uVrms at ss_hot with 18 um2). The wide mirror keeps its diode low enough at ff_hot for the mirror-side cascode to stay saturated. A 10.4 kOhm resistor between dm and the diode's drain lowers the diode's Vds by about 0.3 V, to the level of X at light load, so that the mirror's two devices see about the same Vds. Without it the output device saw 0.4 V less than its diode at no load and ff_hot, which cost about 0.9% of accuracy once the tail was made small at light load. The folding-source gates come from a local degenerated PMOS diode fed by one NB unit.
+1. First-stage loads are resistor-degenerated instead of large low-gm/ID devices. The PMOS folding sources (30 uA each, W 60 um, L 4 um, 240 um2 for matching) carry 5.2 kOhm of res_high_po to VIN and the NMOS mirror (about 28 uA a side) 6.2 kOhm to VSS, all 5.73 um wide, the kit's widest characterised width, at 522 and 623 um2. Degeneration cuts the devices' flicker by (1 + gm R) squared and their current error, which, divided by gm1, sets the amplifier's offset at light load, where the tail is small. A sensitivity run at ss_hot and no load puts 5.5 mV at VOUT at 1 sigma, 3.0 mV of it from each mirror device. The mirror (36.7 um2 a device, W 34.32 um, L 1.07 um) is sized against that offset, and its pole, near 41 MHz at tt and 35 MHz at the slow corners, sits above the Miller loop crossover. A smaller mirror raises that pole but its offset and flicker then grow (77 uVrms of noise at ss_hot with 18 um2). The wide mirror keeps its diode low enough at ff_hot for the mirror-side cascode to stay saturated. A 10.4 kOhm resistor between dm and the diode's drain lowers the diode's Vds by about 0.3 V, to the level of X at light load, so that the mirror's two devices see about the same Vds. Without it the output device saw 0.4 V less than its diode at no load and ff_hot, which cost about 0.9% of accuracy once the tail was made small at light load. The folding-source gates come from a local degenerated PMOS diode fed by one NB unit.
 2. The PMOS cascode gate PC is a low voltage (0.05 to 0.15 V) above VSS, because pfet_01v8 needs a Vsg of 0.85 to 1.11 V across the corners. The folding nodes then sit 0.35 V or more below VIN at 1.62 V.
-3. The tail follows the pass current. A long NB unit (W 2 um, L 8 um) and 1.25 NBL units give a floor of 2.5 uA at ss_cold, 2.9 uA at tt and 3.5 uA at ff_hot (fit bench of the model, extracted core), and a sense copy of one diode unit (W 5 um, L 0.2 um, 1/238 of the pass device, gate on GATE) feeds a diode whose mirror adds one seventh of its current, about 6 uA at 10 mA. The main loop then crosses 0 dB near 2.0 MHz at no load and 4.7 MHz at 10 mA at tt (Cc 2 pF, 50 pF of PLL decoupling), so it stays below the Miller crossover at light load and 200 pF of PLL decoupling, and keeps its gain at 10 mA, where noise and PSRR are taken. The NB part runs high at ff_hot and low at ss_cold, as the Miller crossover does, which the IBIAS part alone would not.
+3. The tail follows the pass current over a floor. The floor is a Widlar source on NB, four NB units over 94 kOhm of res_high_po, whose n U_T ln(K) drop rises in proportion to absolute temperature, beside 0.42 uA from IBIAS. It gives 1.6 uA at ss_cold, 2.1 uA at tt and 2.9 uA at ff_hot (fit bench of the model, extracted core), and it keeps gm1 of the weak-inversion pair at no load nearly flat over temperature. The poles bench on the schematic puts beta gm1 / (2 pi Cc) at no load at 2.15 MHz for ff transistors with low passives at -20 C and 1.62 V, against 1.93 MHz at ff_hot, where a floor from NB and IBIAS gave 2.83 against 2.29 MHz. A sense copy of one diode unit (W 5 um, L 0.2 um, 1/238 of the pass device, gate on GATE) feeds a diode whose mirror adds one seventh of its current, about 6 uA at 10 mA. The main loop then crosses 0 dB near 1.4 MHz at no load and 4.0 MHz at 10 mA at tt (Cc 2 pF, 50 pF of PLL decoupling), so it stays below the Miller crossover at light load and 200 pF of PLL decoupling, and keeps its gain at 10 mA, where noise and PSRR are taken.
 4. The cascodes carry 26 to 29 uA each, so that the pole gm_cas / (Cc + C_fm) lies near 38 MHz at tt and 27 MHz at the slow corners at light load (poles bench, schematic).
 5. The pass device is 1200 um wide and the diode 85 um (N = 14), both at L 0.2 um. At L 0.15 um the drain-induced barrier lowering made the ratio follow the difference between the pass device's Vds (VIN - VOUT) and the diode's (its Vsg), from 6.3 at ss_cold to 32 at ff_hot. At L 0.2 um it stays within 10 to 17 at every corner and load. At no load the diode carries the bleed and divider current over the ratio, about 11 uA, which sets the GATE pole near f_T(pass) / N (15 MHz at ff_hot, the lowest).
 6. A PMOS current source (60 uA, twelve PB units) feeds the GATE node beside the diode. Its current flows through the second-stage device but not through the diode, so it raises the second stage's gm at no load without adding pass current. The pass device turns off only when the second stage carries less than this current, so the second stage (W 600 um, L 0.5 um) is long enough to stay below it with X at its floor at ff_hot. Its source carries 0.19 kOhm, which flattens its gm over load. The standing current lifts its gm at light load, which narrows the spread of the Miller loop crossover over load from about 4 to 3.5.
@@ -32,17 +32,17 @@ This page follows the plan in the MAHLO architecture document and states where t
 
 ## Budgets as built
 
-Figures are from the extracted core (mahlo_ea and mahlo_bias from their layouts), at tt unless a corner is named, from the `signoff run signoff/mahlo.toml` of `make signoff` on this version (2026-12-25). The crossovers come from its loop bench with the bench's 50 pF of PLL decoupling.
+Figures are from the extracted core (mahlo_ea and mahlo_bias from their layouts), at tt unless a corner is named, from the `signoff run signoff/mahlo.toml` and `signoff run signoff/crossings.toml` of `make signoff` at commit 46d1315. The crossovers come from its loop bench with the bench's 50 pF of PLL decoupling.
 
 | quantity | value |
 |---|---|
-| quiescent current, no load | 290.2 uA, of which the bleed is 123 uA and the divider 20 uA |
+| quiescent current, no load | 289.8 uA, of which the bleed is 123 uA and the divider 20 uA |
 | divider | 60 kOhm, Thevenin at FB about 12 kOhm |
-| first-stage tail | 2.9 uA at no load to 8.8 uA at 10 mA (2.5 to 7.9 uA at ss_cold, 3.5 to 9.9 uA at ff_hot) |
-| main loop crossover | 1.96 MHz at no load to 4.69 MHz at 10 mA |
-| Miller loop crossover | 4.86 MHz at no load to 16.0 MHz at 10 mA |
-| phase margin, least of both loops | 64.6 degrees at tt, 64.0 at ss_cold, 64.2 at ss_hot, 60.6 at ff_hot |
-| PLL decoupling supported | 1 to 200 pF behind the 2 Ohm grid, 48.8 degrees or more at every corner |
+| first-stage tail | 2.1 uA at no load to 8.0 uA at 10 mA (1.7 to 7.0 uA at ss_cold, 2.9 to 9.3 uA at ff_hot) |
+| main loop crossover | 1.43 MHz at no load to 3.99 MHz at 10 mA |
+| Miller loop crossover | 4.83 MHz at no load to 15.8 MHz at 10 mA |
+| phase margin, least of both loops | 63.8 degrees at tt, 63.8 at ss_cold, 63.4 at ss_hot, 59.7 at ff_hot |
+| PLL decoupling supported | 1 to 200 pF behind the 2 Ohm grid, 47.5 degrees or more at every corner and 46.0 or more at the crossings of signoff/crossings.toml |
 
 ## Miller loop budget
 
@@ -58,24 +58,24 @@ where gm5 = gm / (1 + (gm + gmb) R5) is the second stage's transconductance with
 
 f_M must stay well below all three, and well above the main loop's crossover (near gm1 / (2 pi Cc)), because f_M is also the main loop's second pole. gm5 rises about three times from no load to 10 mA, so f_M does too. The cascode and mirror poles bound it at 10 mA, and the GATE pole and the main loop bound it at no load, where the GATE pole is lowest at ff_hot. f_M falls as 1/Cout, so the PLL decoupling moves it at every load.
 
-`mahlo/poles.py` prints these terms from the operating point at loads of 0, 100 uA, 1 mA and 10 mA (`signoff sim signoff/mahlo.toml poles --corner C --at cpll=50p --schematic`; the bench reads device names of the schematic, so it runs on the schematic). The table compares them with the loop bench's crossings on the extracted core (`make signoff`). The estimate of f_M reads 20 to 45% above the measured crossing, since the three poles already lower the gain there, and the layout adds capacitance at X.
+`mahlo/poles.py` prints these terms from the operating point at loads of 0, 100 uA, 1 mA and 10 mA (`signoff sim signoff/mahlo.toml poles --corner C --at cpll=50p --schematic`; the bench reads device names of the schematic, so it runs on the schematic). The table compares them with the loop bench's crossings on the extracted core (`make signoff`). The estimate of f_M reads 17 to 37% above the measured crossing, since the three poles already lower the gain there, and the layout adds capacitance at X.
 
 | corner | load | f_M estimate | Miller loop crossing | main loop crossing | f_cas | f_mir | f_gate |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 6.0 | 4.9 | 2.0 | 38 | 60 | 20 |
-| tt | 1 mA | 11.1 | 9.5 | 2.3 | 38 | 60 | 136 |
-| tt | 10 mA | 19.3 | 16.0 | 4.7 | 34 | 59 | 550 |
-| ss_cold | 0 | 4.5 | 3.9 | 1.7 | 27 | 52 | 28 |
-| ss_cold | 1 mA | 9.3 | 8.1 | 2.0 | 27 | 52 | 171 |
-| ss_cold | 10 mA | 16.0 | 12.4 | 4.1 | 24 | 50 | 610 |
-| ss_hot | 0 | 4.8 | 3.8 | 1.4 | 27 | 52 | 17 |
-| ss_hot | 1 mA | 8.9 | 7.5 | 1.6 | 27 | 51 | 115 |
-| ss_hot | 10 mA | 15.6 | 12.1 | 3.2 | 24 | 50 | 484 |
-| ff_hot | 0 | 7.8 | 5.7 | 2.2 | 53 | 69 | 15 |
-| ff_hot | 1 mA | 13.4 | 11.3 | 2.5 | 53 | 69 | 99 |
-| ff_hot | 10 mA | 23.0 | 19.7 | 5.0 | 50 | 69 | 479 |
+| tt | 0 | 6.0 | 4.8 | 1.4 | 38 | 41 | 20 |
+| tt | 1 mA | 11.0 | 9.4 | 1.8 | 38 | 41 | 136 |
+| tt | 10 mA | 19.3 | 15.8 | 4.0 | 35 | 40 | 551 |
+| ss_cold | 0 | 4.5 | 3.9 | 1.2 | 28 | 35 | 28 |
+| ss_cold | 1 mA | 9.3 | 8.0 | 1.4 | 28 | 35 | 171 |
+| ss_cold | 10 mA | 16.0 | 12.2 | 3.4 | 24 | 35 | 609 |
+| ss_hot | 0 | 4.8 | 3.8 | 1.0 | 27 | 35 | 17 |
+| ss_hot | 1 mA | 8.9 | 7.4 | 1.3 | 27 | 35 | 115 |
+| ss_hot | 10 mA | 15.6 | 11.9 | 2.8 | 25 | 34 | 484 |
+| ff_hot | 0 | 7.8 | 5.7 | 1.8 | 53 | 47 | 15 |
+| ff_hot | 1 mA | 13.4 | 11.2 | 2.1 | 53 | 47 | 99 |
+| ff_hot | 10 mA | 23.0 | 19.3 | 4.4 | 50 | 47 | 479 |
 
-All frequencies are in MHz, with the bench's 50 pF of PLL decoupling. With 50 pF the least margin is 60.6 degrees or more at every corner, at the Miller loop at no load, where f_gate is lowest.
+All frequencies are in MHz, with the bench's 50 pF of PLL decoupling. With 50 pF the least margin is 59.7 degrees or more at every corner, at the Miller loop at no load, where f_gate is lowest.
 
 The poles bench also prints the pass-to-diode current ratio:
 
@@ -100,20 +100,26 @@ and it holds its margin while f_M(0, 200 pF) stays above about 1.3 f_u(0). With 
 
     f_M(10 mA, 1 pF) / f_M(0, 200 pF) = (gm5(10 mA) / gm5(0)) (C_out(200 pF) / C_out(1 pF))
 
-which the poles bench puts at 9.5 at tt (2.9 from gm5 and 3.0 from C_out). With f_M(10 mA, 1 pF) held at f_cas / 1.2, f_u(0) may be at most f_cas / (1.56 x 9.5), about 2.3 MHz at tt, 1.6 MHz at ss_cold and 1.7 MHz at ss_hot (estimates). A tail of constant current would hold f_u there at 10 mA too, where the noise and PSRR rows are taken, so the tail follows the pass current: with 50 pF, f_u is 2.0 to 2.2 MHz at no load and 4.7 to 5.0 MHz at 10 mA at tt and ff_hot. C_X at 3 pF holds f_M at 10 mA and 1 pF below f_cas, and at light load below f_gate. The floor of the tail is partly from NB, which runs low at ss_cold and high at ff_hot, as f_M(0) does.
+which the poles bench puts at 9.5 at tt (2.9 from gm5 and 3.0 from C_out). With f_M(10 mA, 1 pF) held at f_cas / 1.2, f_u(0) may be at most f_cas / (1.56 x 9.5), about 2.3 MHz at tt, 1.6 MHz at ss_cold and 1.7 MHz at ss_hot (estimates). A tail of constant current would hold f_u there at 10 mA too, where the noise and PSRR rows are taken, so the tail follows the pass current: with 50 pF, f_u is 1.4 to 1.8 MHz at no load and 4.0 to 4.4 MHz at 10 mA at tt and ff_hot. C_X at 3 pF holds f_M at 10 mA and 1 pF below f_cas, and at light load below f_gate.
 
-The table compares the poles bench (schematic, estimates) with the loop bench on the extracted core (`make signoff`). f_u is beta gm1 / (2 pi Cc) at no load, with beta = 0.75.
+At no load the product f_M(0) Cc = Cc^2 gm5 N / (2 pi C_X C_out) moves by under 10% with temperature and with the resistor and capacitor corners at one supply: Cc^2 / C_X goes as the MIM capacitance and gm5 follows PB, which goes as 1/R, and the kit pairs low resistance with low capacitance. It rises by about 28% from 1.62 to 1.98 V with the mirror ratio N, which the pass device's Vds sets. f_u(0) Cc = beta gm1(0) / (2 pi) must therefore stay flat over temperature and passives as well, so the tail's floor is a Widlar source whose current rises in proportion to absolute temperature, which holds gm1 = I_tail / (2 n U_T) nearly constant. The lowest ratio f_M(0, 200 pF) / f_u(0) is then at -20 C and 1.62 V with low passives (1.35 with ff transistors, 1.39 with ss), where N is lowest.
+
+The table compares the poles bench (schematic, estimates) with the loop bench on the extracted core (`make signoff`, commit 46d1315), at the locked corners and at the crossings of signoff/crossings.toml. f_u is beta gm1 / (2 pi Cc) at no load, with beta = 0.75.
 
 | corner | f_u(0) estimate / crossing at 200 pF | f_M(0, 200 pF) estimate / crossing | least margin at 200 pF | f_M(10 mA, 1 pF) estimate / crossing | f_cas at 10 mA, f_gate at no load | least margin at 1 pF |
 |---|---|---|---|---|---|---|
-| tt | 2.07 / 1.77 | 3.01 / 2.56 | 51.5, main loop at no load | 28.7 / 21.0 | 34, 20 | 54.5, Miller loop at no load |
-| ss_cold | 1.86 / 1.54 | 2.36 / 2.10 | 50.0, main loop at no load | 22.9 / 15.5 | 24, 28 | 57.4, Miller loop at 3 mA |
-| ss_hot | 1.43 / 1.27 | 2.50 / 2.10 | 56.3, main loop at no load | 22.3 / 15.3 | 24, 17 | 55.0, Miller loop at no load |
-| ff_hot | 2.29 / 2.01 | 3.75 / 2.97 | 51.9, main loop at no load | 35.6 / 27.2 | 50, 15 | 48.8, Miller loop at 10 uA |
+| tt | 1.55 / 1.35 | 3.01 / 2.55 | 55.9, main loop at no load | 28.7 / 20.6 | 35, 20 | 53.4, Miller loop at no load |
+| ss_cold | 1.27 / 1.09 | 2.36 / 2.09 | 56.7, main loop at no load | 22.9 / 15.3 | 24, 28 | 54.9, Miller loop at 3 mA |
+| ss_hot | 1.09 / 0.98 | 2.49 / 2.08 | 59.9, main loop at no load | 22.3 / 15.0 | 25, 17 | 54.0, Miller loop at no load |
+| ff_hot | 1.93 / 1.68 | 3.75 / 2.94 | 53.5, main loop at no load | 35.5 / 26.5 | 50, 15 | 47.5, Miller loop at 10 uA |
+| ss, -20 C, 1.62 V, low passives | 2.18 / 1.79 | 3.02 / 2.66 | 48.2, main loop at no load | 33.1 / 23.6 | 43, 29 | 53.7, Miller loop at 3 mA |
+| ff, -20 C, 1.62 V, low passives | 2.15 / 1.72 | 2.90 / 2.48 | 48.3, main loop at no load | 32.8 / 23.0 | 43, 30 | 59.0, Miller loop at 3 mA |
+| ff, -20 C, 1.98 V, low passives | 2.20 / 1.86 | 3.76 / 3.17 | 52.3, main loop at no load | 36.6 / 27.4 | 51, 23 | 51.4, Miller loop at no load |
+| ss, 105 C, 1.98 V, low passives | 2.01 / 1.75 | 3.78 / 3.09 | 52.9, main loop at no load | 35.2 / 27.1 | 52, 16 | 46.0, Miller loop at 10 uA |
 
-Frequencies are in MHz and margins in degrees. The ends read 35.5 and 41.6 degrees at tt and 34.0 and 30.0 at ff_hot before this change (design review, finding M1). The loop bench at 1, 20, 50, 100, 200 and 500 pF at tt and ff_hot (`make decap`) shows the main loop falling below 45 degrees between 200 and 500 pF (37.5 degrees at tt with 500 pF), so 500 pF needs a lower f_u at no load or a higher f_M there. The attempts that led to this circuit are in the failure notes, section "PLL decoupling from 1 to 200 pF".
+Frequencies are in MHz and margins in degrees. The ends read 35.5 and 41.6 degrees at tt and 34.0 and 30.0 at ff_hot before the tail followed the pass current (design review, finding M1), and 40.1 degrees at the cold crossings with 200 pF before its floor rose with temperature. The loop bench at 1, 20, 50, 100, 200 and 500 pF at tt and ff_hot (`make decap`) shows the main loop falling below 45 degrees between 200 and 500 pF (41.8 degrees at tt and 39.1 at ff_hot with 500 pF), so 500 pF needs a lower f_u at no load or a higher f_M there. The attempts that led to this circuit are in the failure notes, sections "PLL decoupling from 1 to 200 pF" and "Main loop at the cold crossings with 200 pF".
 
-The price is speed at light load. C_X at 3 pF halves the Miller loop's crossover there, and the peak deviation for a 0.1 to 10 mA load step with 1 us edges and 50 pF rose from 65.5 to 128.1 mV at ss_hot, past the 120 mV of the stretch row.
+The price is speed at light load. C_X at 3 pF halves the Miller loop's crossover there, and the main loop crosses near 1 MHz at no load at ss_hot, so the peak deviation for a 0.1 to 10 mA load step with 1 us edges and 50 pF is 149.1 mV at ss_hot, past the 120 mV of the stretch row.
 
 ## Trim search
 
@@ -163,21 +169,21 @@ The amplifier and the bias block are drawn by `layout/core.py` (`make layout`), 
 
 | block | size | area | devices |
 |---|---|---|---|
-| mahlo_ea | 153.6 x 177.9 um | 27,324 um2 | 55 after LVS merges fingers and drops dummies |
+| mahlo_ea | 162.2 x 221.8 um | 35,985 um2 | 56 after LVS merges fingers and series resistors and drops dummies |
 | mahlo_bias | 103.1 x 151.3 um | 15,600 um2 | every device of the schematic |
 
 Areas are from the lvs check of `signoff run signoff/core.toml`. The amplifier holds these arrangements:
 
 - The input pair xm1/xm2 is drawn in common centroid (dummy, A, B, B, A, dummy) inside shared guard rings.
-- The folding sources and the mirror are interdigitated with dummies at each end, at even finger counts, and the matched resistor pairs are interleaved with dummies.
+- The folding sources and the mirror are interdigitated with dummies at each end, at even finger counts. The mirror's and the folding sources' resistors are each four quarters, interleaved in a row of their own (A B B A A B B A) with dummies.
 - xrfm, xrfo and xrbp take VIN from a star of their own, which carries no second-stage or pass current, and the mirror resistors return to VSS apart from xr5.
 - Cc's top plate is on fm and its bottom plate on CC, with nothing at VIN under it.
-- The folding and cascode row sits directly above the mirror row, which keeps the mirror node dm at 57 fF.
-- The tail's NB, NBL and sense devices sit at the end of the input pair's row, the sense pfet beside the diode's seventeen units, and the level-shift resistor xrsd in four legs in the resistor row.
+- The folding and cascode row sits directly above the mirror row, which keeps the mirror node dm at 59 fF.
+- The tail's Widlar, NBL and sense devices sit at the end of the input pair's row, the sense pfet beside the diode's seventeen units, the level-shift resistor xrsd in four legs beside the mirror's resistors, and the Widlar resistor in eight legs beside xrbp.
 
 In the bias block the multiplier's PMOS mirror is interdigitated (A B A B B A B A) with dummies, and xcore_n1 sits between the four units of xcore_n2. The 3 MOhm PC filter resistor is folded into 101 legs, and the 8 pF MOS capacitor sits in an n-well of its own at VSS.
 
-Magic's capacitance extraction (`signoff extract signoff/core.toml mahlo_ea`, summing every capacitor on a net) puts 149 fF on fm, 57 fF on dm, 24 fF on dmd, 270 fF on GATE, 267 fF on X, 136 fF on CC, 32 fF on the tail and 42 fF on the sense node. PC couples 2.2 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
+Magic's capacitance extraction (`signoff extract signoff/core.toml mahlo_ea`, summing every capacitor on a net) puts 150 fF on fm, 59 fF on dm, 22 fF on dmd, 274 fF on GATE, 284 fF on X, 140 fF on CC, 32 fF on the tail and 47 fF on the sense node. PC couples 2.2 to 2.6 fF to each of fm, dm, fo and X, all inside the cascode devices. In `signoff/mahlo.toml` both blocks are simulated from this extraction, and the top level carries estimated wire loads only on the nets that leave the two drawn blocks.
 
 ## Corners, benches and rows
 
@@ -200,9 +206,9 @@ To use the model, include the card of a corner, load the compiled model with `pr
 
 | corner | transistors, uVrms | model, uVrms | error | flicker corner | exponent | PSRR 10 kHz at 0 / 10 mA, model against transistors |
 |---|---|---|---|---|---|---|
-| tt | 62.36 | 62.37 | 0.009% | 125.8 kHz | 0.857 | 56.5 / 51.1 against 56.9 / 51.4 dB |
-| ss_cold | 64.28 | 64.28 | 0.003% | 127.6 kHz | 0.853 | 53.3 / 46.3 against 53.9 / 46.3 dB |
-| ss_hot | 70.25 | 70.27 | 0.026% | 85.9 kHz | 0.857 | 45.9 / 45.2 against 46.0 / 45.1 dB |
-| ff_hot | 61.48 | 61.51 | 0.051% | 123.9 kHz | 0.859 | 47.2 / 51.2 against 47.0 / 51.7 dB |
+| tt | 44.77 | 44.75 | 0.055% | 142.1 kHz | 0.844 | 53.8 / 59.2 against 54.5 / 60.2 dB |
+| ss_cold | 40.53 | 40.51 | 0.049% | 156.4 kHz | 0.843 | 50.7 / 56.3 against 51.7 / 57.0 dB |
+| ss_hot | 49.75 | 49.71 | 0.071% | 96.7 kHz | 0.844 | 50.0 / 56.7 against 50.0 / 56.9 dB |
+| ff_hot | 52.61 | 52.56 | 0.085% | 125.6 kHz | 0.845 | 56.0 / 62.0 against 55.9 / 62.7 dB |
 
-Figures are from `make fit` (`signoff sim signoff/mahlo.toml model --corner C`) on the extracted core. The noise is integrated from 10 Hz to 100 kHz at 10 mA in the noise bench's surroundings. At tt the model reads a 0.1 to 10 mA load step with 1 us edges as 44.9 mV against the loadstep bench's 44.0 mV, and a 10 uA to 10 mA step with 10 ns edges as 676 mV under and 317 mV over against 755 and 297 mV on the transistors (single runs of the model and transistor decks on the extracted tt netlist, outside the sweeps). Its PSRR at 10 mA lies within 1.1 dB of the transistors' from 10 Hz to 1 MHz at tt.
+Figures are from `make fit` (`signoff sim signoff/mahlo.toml model --corner C`) on the extracted core at commit 46d1315. The noise is integrated from 10 Hz to 100 kHz at 10 mA in the noise bench's surroundings. In the sweeps of `make loadsteps` (page "MAHLO model sweeps") the model reads the loadstep bench's 0.1 to 10 mA step at tt as 103.8 mV against 104.2 mV on the transistors with 1 us edges, and as 965 mV against 992 mV with 10 ns edges, and its PSRR at 10 mA lies within 1.0 dB of the transistors' at 10 kHz and 1 MHz at tt and ss_hot.

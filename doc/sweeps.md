@@ -8,22 +8,22 @@ The load steps from 10 uA to 10 mA at 20 us and returns 40 us after the edge end
 
 | corner | edge | sink rise (ns) | undershoot (mV) | settling (us) | overshoot (mV) | settling (us) | load regulation (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 ns | 50.9 | 982 | 0.308 | 445 | 0.698 | 4.91 |
-| tt | 100 ns | 56.1 | 508 | 0.342 | 333 | 0.703 | 4.91 |
-| tt | 1 us | 744 | 115 | 1.07 | 70.7 | 1.54 | 4.91 |
-| tt | 10 us | 7996 | 20.4 | 10 | 14.1 | 10.4 | 4.91 |
-| ss_cold | 10 ns | 79.5 | 1136 | 0.401 | 520 | 0.858 | 4.13 |
-| ss_cold | 100 ns | 77.1 | 1003 | 0.428 | 411 | 0.831 | 4.13 |
-| ss_cold | 1 us | 749 | 139 | 1.09 | 88.5 | 1.61 | 4.13 |
-| ss_cold | 10 us | 8002 | 25.6 | 10 | 16.7 | 10.5 | 4.13 |
-| ss_hot | 10 ns | 67.7 | 1060 | 0.435 | 543 | 0.999 | 7.44 |
-| ss_hot | 100 ns | 67.7 | 872 | 0.468 | 445 | 0.99 | 7.44 |
-| ss_hot | 1 us | 735 | 168 | 1.12 | 111 | 1.75 | 7.44 |
-| ss_hot | 10 us | 7993 | 32.7 | 10 | 22.4 | 10.6 | 7.44 |
-| ff_hot | 10 ns | 35.7 | 592 | 0.253 | 392 | 0.57 | 8.16 |
-| ff_hot | 100 ns | 55.4 | 408 | 0.292 | 277 | 0.607 | 8.16 |
-| ff_hot | 1 us | 735 | 99.1 | 1.07 | 58.6 | 1.45 | 8.16 |
-| ff_hot | 10 us | 7989 | 17.2 | 9.36 | 14.2 | 10.3 | 8.16 |
+| tt | 10 ns | 52.3 | 1010 | 0.341 | 472 | 0.97 | 5.28 |
+| tt | 100 ns | 56.3 | 555 | 0.375 | 368 | 0.944 | 5.28 |
+| tt | 1 us | 744 | 131 | 1.08 | 88.7 | 1.67 | 5.28 |
+| tt | 10 us | 7996 | 25.6 | 10 | 17.7 | 10.5 | 5.28 |
+| ss_cold | 10 ns | 84 | 1142 | 0.46 | 553 | 1.39 | 4.79 |
+| ss_cold | 100 ns | 81.1 | 1039 | 0.488 | 462 | 1.33 | 4.79 |
+| ss_cold | 1 us | 749 | 165 | 1.1 | 122 | 1.83 | 4.79 |
+| ss_cold | 10 us | 8002 | 34.5 | 10 | 23.4 | 10.7 | 4.79 |
+| ss_hot | 10 ns | 69.5 | 1073 | 0.475 | 566 | 1.35 | 7.68 |
+| ss_hot | 100 ns | 69.7 | 905 | 0.508 | 475 | 1.31 | 7.68 |
+| ss_hot | 1 us | 735 | 186 | 1.13 | 135 | 1.93 | 7.68 |
+| ss_hot | 10 us | 7993 | 39.4 | 10 | 27.3 | 10.8 | 7.68 |
+| ff_hot | 10 ns | 36.4 | 624 | 0.269 | 409 | 0.682 | 7.3 |
+| ff_hot | 100 ns | 55.5 | 427 | 0.308 | 299 | 0.702 | 7.3 |
+| ff_hot | 1 us | 735 | 109 | 1.07 | 66.5 | 1.52 | 7.3 |
+| ff_hot | 10 us | 7989 | 19.8 | 10 | 14.7 | 10.4 | 7.3 |
 
 ## Ripple
 
@@ -31,14 +31,14 @@ The rejection is -20 log10 |VOUT / VIN| from an AC run with 1 V on VIN, from 10 
 
 | corner | load | 10 Hz (dB) | 10 kHz (dB) | 1 MHz (dB) | least (dB) | at (Hz) |
 |---|---|---|---|---|---|---|
-| tt | none | 94.0 | 56.5 | 16.9 | 7.9 | 5.01e+06 |
-| tt | 10 mA | 67.1 | 60.4 | 21.5 | 6.3 | 1e+07 |
-| ss_cold | none | 70.8 | 54.3 | 14.7 | 7.3 | 3.55e+06 |
-| ss_cold | 10 mA | 64.6 | 57.9 | 19.0 | 3.9 | 1e+07 |
-| ss_hot | none | 70.8 | 52.7 | 13.6 | 7.1 | 3.98e+06 |
-| ss_hot | 10 mA | 71.9 | 57.3 | 17.7 | 4.5 | 1e+07 |
-| ff_hot | none | 65.2 | 57.1 | 18.2 | 7.3 | 6.31e+06 |
-| ff_hot | 10 mA | 76.5 | 62.4 | 22.7 | 7.3 | 1e+07 |
+| tt | none | 105.8 | 53.8 | 14.7 | 8.2 | 4.47e+06 |
+| tt | 10 mA | 65.0 | 59.2 | 20.6 | 5.8 | 1e+07 |
+| ss_cold | none | 66.9 | 50.7 | 12.1 | 7.8 | 3.16e+06 |
+| ss_cold | 10 mA | 61.7 | 56.3 | 18.0 | 3.4 | 1e+07 |
+| ss_hot | none | 62.2 | 50.0 | 11.9 | 7.3 | 3.55e+06 |
+| ss_hot | 10 mA | 77.4 | 56.7 | 17.0 | 4.1 | 1e+07 |
+| ff_hot | none | 69.1 | 56.0 | 16.7 | 7.4 | 6.31e+06 |
+| ff_hot | 10 mA | 84.3 | 62.0 | 22.1 | 7.0 | 1e+07 |
 
 ## Model against transistors
 
@@ -46,16 +46,17 @@ The model repeats the loadstep bench (0.1 to 10 mA at 20 us and back at 40 us) a
 
 | figure | corner | model | transistors | difference |
 |---|---|---|---|---|
-| load step peak deviation, 1 us edges (mV) | tt | 88.3 | 86.7 | +1.6, +2% |
-| load step peak deviation, 1 us edges (mV) | ss_hot | 132.2 | 128.1 | +4.1, +3% |
-| load step peak deviation, 10 ns edges (mV) | tt | 938.8 | 969.9 | -31.0, -3% |
-| PSRR at 10 kHz, 10 mA (dB) | tt | 60.4 | 60.7 | -0.3 |
-| PSRR at 10 kHz, 10 mA (dB) | ss_hot | 57.3 | 56.9 | +0.5 |
-| PSRR at 1 MHz, 10 mA (dB) | tt | 21.5 | 21.7 | -0.2 |
-| PSRR at 1 MHz, 10 mA (dB) | ss_hot | 17.7 | 17.3 | +0.5 |
+| load step peak deviation, 1 us edges (mV) | tt | 103.8 | 104.2 | -0.5, -0% |
+| load step peak deviation, 1 us edges (mV) | ss_hot | 149.8 | 149.1 | +0.7, +0% |
+| load step peak deviation, 10 ns edges (mV) | tt | 965.2 | 992.0 | -26.8, -3% |
+| PSRR at 10 kHz, 10 mA (dB) | tt | 59.2 | 60.2 | -1.0 |
+| PSRR at 10 kHz, 10 mA (dB) | ss_hot | 56.7 | 56.9 | -0.2 |
+| PSRR at 1 MHz, 10 mA (dB) | tt | 20.6 | 21.4 | -0.8 |
+| PSRR at 1 MHz, 10 mA (dB) | ss_hot | 17.0 | 16.8 | +0.2 |
 
 ## Failures and missed figures
 
-- stretch row psrr_1m missed by the model at ss_cold: 19.0 dB against 20 dB
-- stretch row load_step missed by the model at ss_hot: 132.2 mV against 120 mV
-- stretch row psrr_1m missed by the model at ss_hot: 17.7 dB against 20 dB
+- stretch row load_step missed by the model at ss_cold: 132.5 mV against 120 mV
+- stretch row psrr_1m missed by the model at ss_cold: 18.0 dB against 20 dB
+- stretch row load_step missed by the model at ss_hot: 149.8 mV against 120 mV
+- stretch row psrr_1m missed by the model at ss_hot: 17.0 dB against 20 dB
