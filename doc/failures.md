@@ -260,3 +260,6 @@ The last line is the circuit as built. Raising Cc and C_X together lowers the ma
 
 ## Amplifier layout: implant bridges across two resistor rows
 With the degeneration resistors in two rows, the script's bridges between abutted resistor units' poly-resistor implants were missing, and KLayout's deck found 18 gaps of 0.73 um against rpm.2 (0.84 um) in `signoff run signoff/core.toml`. The script looked for neighbours in a list sorted by x, in which the two rows' units alternate. It now sorts the implants by row and then by x.
+
+## CI time with the crossings and the larger amplifier
+The clean-clone `.ci/run` of commit 056af8d with an empty HOME took 36 min 22 s on 8 cores, over the 30 minutes that CI aims at: `signoff run` took 1,948 s for signoff/mahlo.toml (spec 1,540 s, faults 408 s) and 119 s for signoff/crossings.toml. The last landed run, of commit bb96975 on another machine of the same size, took 25 min 26 s with 1,432 s for signoff/mahlo.toml. On this machine the loop and dc benches at tt (`signoff sim signoff/mahlo.toml loop dc --corner tt --samples 0 -j 2`) took 337 s at commit 46d1315 against 294 s at commit 636755d, run side by side, since the extracted amplifier now carries the Widlar resistor and four resistor quarters where it had halves. The faults' time is set by cc_output_side, which reruns the loop bench at four corners one after the other (407 s). How much of the rest comes from the machine was not measured; the old commit's whole CI was not rerun here.
