@@ -25,7 +25,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations read the drawn core from build/gds.
+# Every configuration reads the drawn core from build/gds.
 # Each run prints its time, also when it fails.
 signoff: layout flow model
 	@for config in signoff/core.toml $(CONFIG) signoff/crossings.toml; do \

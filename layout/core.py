@@ -324,7 +324,7 @@ def draw_ea(library):
     units = {
         "pair": ("nfet_01v8", "w 10 l 1 nf 2"),              # xm1, xm2: two units each, common centroid
         "n_bias": ("nfet_01v8", "w 2 l 2"),                  # xmbn
-        "n_floor": ("nfet_01v8", "w 1 l 4"),               # xmtf
+        "n_floor": ("nfet_01v8", "w 1 l 4"),                 # xmtf
         "n_widlar": ("nfet_01v8", "w 8 l 2"),                # xmtb
         "n_track": ("nfet_01v8", "w 1.4 l 1"),               # xmtt
         "n_sense": ("nfet_01v8", "w 5 l 1 nf 2"),            # xmsn
