@@ -258,6 +258,8 @@ These attempts were run with the loop bench at the crossing corners on the schem
 
 The last line is the circuit as built. Raising Cc and C_X together lowers the main loop's crossover without touching gm1, but on the extracted core Cc 15% larger cost 6 degrees of the Miller loop at 1 pF and light load, through the cascode pole, and C_X 25% larger cost 2.6 degrees at 200 pF and slowed the load step (194.6 mV at ss_hot with Cc 2.4 pF and C_X 5.1 pF). More current from IBIAS lifts gm1 when cold more than when hot.
 
+Figures that no row watches moved with the lower gm1 at light load. At tt on the extracted core (`signoff sim signoff/mahlo.toml loadstep --corner tt --at iload=0 --at iload_step=1m`, the same with `iload=1m` and `iload_step=9m`, and `noise --at iload=0,1m`), the load step from 0 to 1 mA with 1 us edges reads 48.5 mV against 41.8 mV at commit 636755d, the step from 1 to 10 mA 53.2 mV against 46.3 mV, and the output noise 119.7 uVrms at no load and 92.5 uVrms at 1 mA against 108.1 and 89.0, the two trees run side by side at commit 3de28b0 and 636755d.
+
 ## Amplifier layout: implant bridges across two resistor rows
 With the degeneration resistors in two rows, the script's bridges between abutted resistor units' poly-resistor implants were missing, and KLayout's deck found 18 gaps of 0.73 um against rpm.2 (0.84 um) in `signoff run signoff/core.toml`. The script looked for neighbours in a list sorted by x, in which the two rows' units alternate. It now sorts the implants by row and then by x.
 
