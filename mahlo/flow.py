@@ -141,7 +141,7 @@ def main():
     results = ctrl_netlist.results_folder(folder)
     design = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", results / "6_final.v"]
     options = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-    figures.update(logic.run_benches(folder, design, options, prefix="netlist_"))
+    figures.update(logic.run_benches(folder, design, options, prefix="netlist_", netlist=True))
 
     # Write the transistor netlist
     (folder / "mahlo_ctrl.spice").write_text(ctrl_netlist.netlist(folder))

@@ -9,10 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "mahlo_ctrl.sv"
 MODEL = ROOT / "tb" / "mahlo_ctrl_model.sv"
-# figure, bench and the number of cases that it must run
+# figure, bench and the number of cases that it must run on the RTL and on the netlist
+# The power-up bench forces named flip-flops, which only the RTL has, so the netlist runs its
+# unforced cases alone.
 BENCHES = {
-    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 32795),
-    "unknown_outputs": (ROOT / "tb" / "mahlo_ctrl_reset_tb.sv", 72),
+    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 32795, 32795),
+    "unknown_outputs": (ROOT / "tb" / "mahlo_ctrl_reset_tb.sv", 72, 72),
+    "powerup_failures": (ROOT / "tb" / "mahlo_ctrl_powerup_tb.sv", 34, 2),
 }
 
 
@@ -43,11 +46,12 @@ def bench(folder, name, figure, sources, cases, options=()):
     return int(found[0])
 
 
-def run_benches(folder, design, options=(), prefix=""):
-    """Run both benches on one view of the design, RTL or netlist, and return their figures."""
+def run_benches(folder, design, options=(), prefix="", netlist=False):
+    """Run every bench on one view of the design, RTL or netlist, and return their figures."""
     figures = {}
-    for figure, (testbench, cases) in BENCHES.items():
-        sources = [*design, MODEL, testbench] if figure == "failures" else [*design, testbench]
+    for figure, (testbench, rtl_cases, netlist_cases) in BENCHES.items():
+        sources = [*design, testbench] if figure == "unknown_outputs" else [*design, MODEL, testbench]
+        cases = netlist_cases if netlist else rtl_cases
         figures[prefix + figure] = bench(folder, prefix + figure, figure, sources, cases, options)
     return figures
 
@@ -56,7 +60,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run both benches before printing
+    # Run every bench before printing
     figures = run_benches(folder, [RTL])
     for figure, value in figures.items():
         print(f"{figure} = {value}")
