@@ -2,12 +2,12 @@
 * Written by mahlo/ctrl_netlist.py from the stock OpenROAD flow's final netlist (6_final.v),
 * its fill and tap cells (6_final.def) and its extracted wire capacitance (6_final.spef).
 * Change rtl/mahlo_ctrl.sv or flow/ and run make ctrl-netlist rather than editing this file.
-* 119 logic cells, 18 of them flip-flops, and 1078 transistors in all.
+* 120 logic cells, 18 of them flip-flops, and 1084 transistors in all.
 .subckt mahlo_ctrl VIN VSS EN TRIM0 TRIM1 TRIM2 CAL CLK RDY CMP ENB DONE CMPON
 + FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 CSB0 CSB1 CSB2 CSB3
 
 * logic cells
-xDONE__DFFE_PN0P_ clknet_1_0__leaf_CLK _008_ bias_reset_n VSS VSS VIN VIN DONE sky130_fd_sc_hd__dfrtp_1
+xDONE__DFFE_PN0P_ clknet_1_0__leaf_CLK _008_ net1 VSS VSS VIN VIN DONE sky130_fd_sc_hd__dfrtp_1
 x_088_ searching ready_synced VSS VSS VIN VIN _058_ sky130_fd_sc_hd__nand2_1
 x_089_ DONE VSS VSS VIN VIN _059_ sky130_fd_sc_hd__inv_1
 x_090_ _058_ _059_ TRIM0 EN VSS VSS VIN VIN _060_ sky130_fd_sc_hd__nand4_1
@@ -106,199 +106,201 @@ x_183_ count_2_ _001_ VSS VSS VIN VIN _086_ _002_ sky130_fd_sc_hd__ha_1
 x_184_ count_0_ count_1_ VSS VSS VIN VIN _001_ _003_ sky130_fd_sc_hd__ha_1
 x_185_ count_4_ _087_ VSS VSS VIN VIN _004_ _005_ sky130_fd_sc_hd__ha_1
 x_186_ count_3_ _086_ VSS VSS VIN VIN _087_ _006_ sky130_fd_sc_hd__ha_1
-xcal_previous__DFF_PN0_ clknet_1_0__leaf_CLK cal_synced EN VSS VSS VIN VIN cal_previous sky130_fd_sc_hd__dfrtp_1
-xcal_stage__DFF_PN0_ clknet_1_0__leaf_CLK CAL EN VSS VSS VIN VIN cal_stage sky130_fd_sc_hd__dfrtp_1
-xcal_synced__DFF_PN0_ clknet_1_0__leaf_CLK cal_stage EN VSS VSS VIN VIN cal_synced sky130_fd_sc_hd__dfrtp_1
+xcal_previous__DFF_PN0_ clknet_1_0__leaf_CLK cal_synced net1 VSS VSS VIN VIN cal_previous sky130_fd_sc_hd__dfrtp_1
+xcal_stage__DFF_PN0_ clknet_1_0__leaf_CLK CAL net1 VSS VSS VIN VIN cal_stage sky130_fd_sc_hd__dfrtp_1
+xcal_synced__DFF_PN0_ clknet_1_0__leaf_CLK cal_stage net1 VSS VSS VIN VIN cal_synced sky130_fd_sc_hd__dfrtp_1
 xclkbuf_0_CLK CLK VSS VSS VIN VIN clknet_0_CLK sky130_fd_sc_hd__clkbuf_2
 xclkbuf_1_0__f_CLK clknet_0_CLK VSS VSS VIN VIN clknet_1_0__leaf_CLK sky130_fd_sc_hd__clkbuf_2
 xclkbuf_1_1__f_CLK clknet_0_CLK VSS VSS VIN VIN clknet_1_1__leaf_CLK sky130_fd_sc_hd__clkbuf_2
-xcode_0___DFFE_PN0P_ clknet_1_1__leaf_CLK _011_ bias_reset_n VSS VSS VIN VIN code_0_ sky130_fd_sc_hd__dfrtp_1
-xcode_1___DFFE_PN0P_ clknet_1_1__leaf_CLK _010_ bias_reset_n VSS VSS VIN VIN code_1_ sky130_fd_sc_hd__dfrtp_1
-xcode_2___DFFE_PN0P_ clknet_1_1__leaf_CLK _015_ bias_reset_n VSS VSS VIN VIN code_2_ sky130_fd_sc_hd__dfrtp_1
-xcode_3___DFFE_PN0P_ clknet_1_0__leaf_CLK _014_ bias_reset_n VSS VSS VIN VIN code_3_ sky130_fd_sc_hd__dfrtp_1
-xcode_4___DFFE_PN1P_ clknet_1_0__leaf_CLK _009_ bias_reset_n VSS VSS VIN VIN code_4_ sky130_fd_sc_hd__dfstp_1
-xcount_0___DFFE_PN0P_ clknet_1_1__leaf_CLK _012_ bias_reset_n VSS VSS VIN VIN count_0_ sky130_fd_sc_hd__dfrtp_1
-xcount_1___DFFE_PN0P_ clknet_1_1__leaf_CLK _018_ bias_reset_n VSS VSS VIN VIN count_1_ sky130_fd_sc_hd__dfrtp_1
-xcount_2___DFFE_PN0P_ clknet_1_1__leaf_CLK _013_ bias_reset_n VSS VSS VIN VIN count_2_ sky130_fd_sc_hd__dfrtp_1
-xcount_3___DFFE_PN0P_ clknet_1_1__leaf_CLK _007_ bias_reset_n VSS VSS VIN VIN count_3_ sky130_fd_sc_hd__dfrtp_1
-xcount_4___DFFE_PN0P_ clknet_1_0__leaf_CLK _017_ bias_reset_n VSS VSS VIN VIN count_4_ sky130_fd_sc_hd__dfrtp_1
-xready_stage__DFF_PN0_ clknet_1_0__leaf_CLK RDY bias_reset_n VSS VSS VIN VIN ready_stage sky130_fd_sc_hd__dfrtp_1
-xready_synced__DFF_PN0_ clknet_1_0__leaf_CLK ready_stage bias_reset_n VSS VSS VIN VIN ready_synced sky130_fd_sc_hd__dfrtp_1
-xsearching__DFFE_PN0P_ clknet_1_0__leaf_CLK _016_ EN VSS VSS VIN VIN searching sky130_fd_sc_hd__dfrtp_1
-xsettled__DFF_PN0_ clknet_1_1__leaf_CLK _000_ bias_reset_n VSS VSS VIN VIN settled sky130_fd_sc_hd__dfrtp_1
+xcode_0___DFFE_PN0P_ clknet_1_1__leaf_CLK _011_ net1 VSS VSS VIN VIN code_0_ sky130_fd_sc_hd__dfrtp_1
+xcode_1___DFFE_PN0P_ clknet_1_1__leaf_CLK _010_ net1 VSS VSS VIN VIN code_1_ sky130_fd_sc_hd__dfrtp_1
+xcode_2___DFFE_PN0P_ clknet_1_1__leaf_CLK _015_ net1 VSS VSS VIN VIN code_2_ sky130_fd_sc_hd__dfrtp_1
+xcode_3___DFFE_PN0P_ clknet_1_0__leaf_CLK _014_ net1 VSS VSS VIN VIN code_3_ sky130_fd_sc_hd__dfrtp_1
+xcode_4___DFFE_PN1P_ clknet_1_0__leaf_CLK _009_ net1 VSS VSS VIN VIN code_4_ sky130_fd_sc_hd__dfstp_1
+xcount_0___DFFE_PN0P_ clknet_1_0__leaf_CLK _012_ net1 VSS VSS VIN VIN count_0_ sky130_fd_sc_hd__dfrtp_1
+xcount_1___DFFE_PN0P_ clknet_1_0__leaf_CLK _018_ net1 VSS VSS VIN VIN count_1_ sky130_fd_sc_hd__dfrtp_1
+xcount_2___DFFE_PN0P_ clknet_1_1__leaf_CLK _013_ net1 VSS VSS VIN VIN count_2_ sky130_fd_sc_hd__dfrtp_1
+xcount_3___DFFE_PN0P_ clknet_1_1__leaf_CLK _007_ net1 VSS VSS VIN VIN count_3_ sky130_fd_sc_hd__dfrtp_1
+xcount_4___DFFE_PN0P_ clknet_1_1__leaf_CLK _017_ net1 VSS VSS VIN VIN count_4_ sky130_fd_sc_hd__dfrtp_1
+xplace1 bias_reset_n VSS VSS VIN VIN net1 sky130_fd_sc_hd__buf_2
+xready_stage__DFF_PN0_ clknet_1_0__leaf_CLK RDY net1 VSS VSS VIN VIN ready_stage sky130_fd_sc_hd__dfrtp_1
+xready_synced__DFF_PN0_ clknet_1_0__leaf_CLK ready_stage net1 VSS VSS VIN VIN ready_synced sky130_fd_sc_hd__dfrtp_1
+xsearching__DFFE_PN0P_ clknet_1_1__leaf_CLK _016_ net1 VSS VSS VIN VIN searching sky130_fd_sc_hd__dfrtp_1
+xsettled__DFF_PN0_ clknet_1_1__leaf_CLK _000_ net1 VSS VSS VIN VIN settled sky130_fd_sc_hd__dfrtp_1
 
 * fill and tap cells
 xFILLER_0_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_0_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_0_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_0_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_0_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_0_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_0_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_0_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_0_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_0_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_0_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_0_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_0_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_0_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_0_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_0_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_0_85 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_0_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_0_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_0_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_10_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_10_17 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_10_19 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_10_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_10_27 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_10_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_10_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_10_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_10_42 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_10_52 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_10_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_10_64 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_72 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_80 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_10_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_10_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_10_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_10_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_64 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_10_68 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_10_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_10_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_10_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_11_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_11_12 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_11_14 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_11_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_11_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_11_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_11_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_11_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_11_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_11_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_11_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_11_83 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_11_87 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_11_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_11_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_12_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_10 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_12_18 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_12_2 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_12_26 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_12_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_12_44 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_12_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_12_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_12_65 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_12_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_13_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_13_15 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_13_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_13_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_13_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_13_43 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_13_48 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_13_55 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_13_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_13_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_13_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_13_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_14_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_14_19 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_14_27 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_12_43 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_12_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_12_53 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_12_66 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_10 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_18 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_26 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_13_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_13_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_13_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_13_73 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_13_75 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_13_92 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_13 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_21 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_14_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_14_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_14_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_14_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_14_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_14_41 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_14_49 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_14_57 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_36 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_44 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_52 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_14_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_14_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_14_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_14_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_14_77 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_14_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_14_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_14_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_14_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_14_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_14_9 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_14_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_14_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_1_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_1_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_1_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_1_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_1_18 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_1_49 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_1_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_1_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_2_3 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_2_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_2_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_2_72 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_2_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_1_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_2_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_2_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_2_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_2_35 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_2_83 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_2_87 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_2_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_2_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_2_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_3_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_36 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_3_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_3_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_3_2 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_3_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_3_52 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_3_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_3_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_3_83 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_3_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_3_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_3_71 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_3_85 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_3_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_4_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_4_24 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_4_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_4_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_4_51 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_4_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_4_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_4_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_4_47 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_4_49 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_4_58 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_4_62 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_4_64 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_4_84 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_4_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_4_78 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_4_82 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_4_86 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_4_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_4_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_5_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_5_32 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_5_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_5_40 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_16 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_5_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_22 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_33 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_5_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_42 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_5_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_5_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_5_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_5_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_6_12 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_6_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_5_65 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_5_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_5_87 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_5_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_5_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_6_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_2 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_6_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_6_53 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_6_63 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_6_72 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_6_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_6_8 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_6_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_6_53 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_6_57 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_6_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_6_6 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_6_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_6_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_7_29 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_3 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_7_37 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_7_42 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_5 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_7_50 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_7_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_7_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_7_65 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_7_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_7_79 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_7_87 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_7_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_7_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_8_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_8_15 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_8_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_8_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_11 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_7_19 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_7_23 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_7_36 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_43 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_45 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_49 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_7_56 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_7_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_7_66 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_73 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_7_80 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_7_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_7_92 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_0 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_10 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_8_18 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_8_2 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_8_26 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_8_31 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
 xFILLER_8_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_8_4 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_8_67 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
-xFILLER_8_84 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
-xFILLER_8_88 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_8_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_8_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_8_91 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
 xFILLER_8_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xFILLER_9_20 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_58 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
-xFILLER_9_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
-xFILLER_9_69 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_9_28 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_9_30 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_9_39 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_9_43 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_9_49 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
+xFILLER_9_53 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_9_57 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_9_59 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_9_61 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_9_66 VSS VSS VIN VIN sky130_fd_sc_hd__fill_2
+xFILLER_9_68 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
+xFILLER_9_73 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_9_81 VSS VSS VIN VIN sky130_fd_sc_hd__fill_8
+xFILLER_9_89 VSS VSS VIN VIN sky130_fd_sc_hd__fill_4
 xFILLER_9_93 VSS VSS VIN VIN sky130_fd_sc_hd__fill_1
 xTAP_TAPCELL_ROW_0_0 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
 xTAP_TAPCELL_ROW_0_1 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -327,135 +329,136 @@ xTAP_TAPCELL_ROW_8_14 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
 xTAP_TAPCELL_ROW_9_15 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1
 
 * routed wire capacitance, coupling included, to VSS
-cwire_CAL CAL VSS 0.476f
-cwire_CLK CLK VSS 4.152f
-cwire_CMP CMP VSS 1.977f
-cwire_CMPON CMPON VSS 0.362f
-cwire_CSB0 CSB0 VSS 0.514f
-cwire_CSB1 CSB1 VSS 0.753f
-cwire_CSB2 CSB2 VSS 0.405f
-cwire_CSB3 CSB3 VSS 0.276f
-cwire_DONE DONE VSS 2.265f
-cwire_EN EN VSS 4.457f
-cwire_ENB ENB VSS 0.289f
-cwire_FSB0 FSB0 VSS 0.227f
-cwire_FSB1 FSB1 VSS 0.722f
-cwire_FSB2 FSB2 VSS 0.241f
-cwire_FSB3 FSB3 VSS 0.453f
-cwire_FSB4 FSB4 VSS 0.763f
-cwire_FSB5 FSB5 VSS 0.914f
-cwire_FSB6 FSB6 VSS 0.758f
-cwire_FSB7 FSB7 VSS 1.176f
-cwire_RDY RDY VSS 0.840f
-cwire_TRIM0 TRIM0 VSS 0.704f
-cwire_TRIM1 TRIM1 VSS 0.822f
-cwire_TRIM2 TRIM2 VSS 0.406f
-cwire__000_ _000_ VSS 1.232f
-cwire__001_ _001_ VSS 1.907f
-cwire__002_ _002_ VSS 0.217f
-cwire__003_ _003_ VSS 0.721f
-cwire__004_ _004_ VSS 0.164f
-cwire__005_ _005_ VSS 0.387f
-cwire__006_ _006_ VSS 1.143f
-cwire__007_ _007_ VSS 0.290f
-cwire__008_ _008_ VSS 0.702f
-cwire__009_ _009_ VSS 0.411f
-cwire__010_ _010_ VSS 0.182f
-cwire__011_ _011_ VSS 0.878f
-cwire__012_ _012_ VSS 1.386f
-cwire__013_ _013_ VSS 0.547f
-cwire__014_ _014_ VSS 0.544f
-cwire__015_ _015_ VSS 0.767f
-cwire__016_ _016_ VSS 1.014f
-cwire__017_ _017_ VSS 1.007f
-cwire__018_ _018_ VSS 1.371f
-cwire__019_ _019_ VSS 0.215f
-cwire__020_ _020_ VSS 2.298f
-cwire__021_ _021_ VSS 4.719f
-cwire__022_ _022_ VSS 5.674f
-cwire__023_ _023_ VSS 0.444f
-cwire__024_ _024_ VSS 9.313f
-cwire__025_ _025_ VSS 0.566f
-cwire__026_ _026_ VSS 0.805f
-cwire__027_ _027_ VSS 1.623f
-cwire__028_ _028_ VSS 0.183f
-cwire__029_ _029_ VSS 0.722f
-cwire__030_ _030_ VSS 1.723f
-cwire__031_ _031_ VSS 4.293f
-cwire__032_ _032_ VSS 0.934f
-cwire__033_ _033_ VSS 3.798f
-cwire__034_ _034_ VSS 1.644f
-cwire__035_ _035_ VSS 0.190f
-cwire__036_ _036_ VSS 0.291f
-cwire__037_ _037_ VSS 0.610f
-cwire__038_ _038_ VSS 0.710f
-cwire__039_ _039_ VSS 0.288f
-cwire__040_ _040_ VSS 0.533f
-cwire__041_ _041_ VSS 0.275f
-cwire__042_ _042_ VSS 1.568f
-cwire__043_ _043_ VSS 0.232f
-cwire__044_ _044_ VSS 0.642f
-cwire__045_ _045_ VSS 0.387f
-cwire__046_ _046_ VSS 0.853f
-cwire__047_ _047_ VSS 0.187f
-cwire__048_ _048_ VSS 0.837f
-cwire__049_ _049_ VSS 0.156f
-cwire__050_ _050_ VSS 0.409f
-cwire__051_ _051_ VSS 0.738f
-cwire__052_ _052_ VSS 0.459f
-cwire__053_ _053_ VSS 2.402f
-cwire__054_ _054_ VSS 1.292f
-cwire__055_ _055_ VSS 0.802f
-cwire__056_ _056_ VSS 0.333f
-cwire__057_ _057_ VSS 0.178f
-cwire__058_ _058_ VSS 3.141f
-cwire__059_ _059_ VSS 1.565f
-cwire__060_ _060_ VSS 6.860f
-cwire__061_ _061_ VSS 1.420f
-cwire__062_ _062_ VSS 4.096f
-cwire__063_ _063_ VSS 2.136f
-cwire_clknet_0_CLK clknet_0_CLK VSS 4.040f
-cwire__065_ _065_ VSS 4.971f
-cwire__066_ _066_ VSS 3.099f
-cwire__067_ _067_ VSS 4.351f
-cwire__068_ _068_ VSS 0.869f
-cwire__069_ _069_ VSS 4.824f
-cwire__070_ _070_ VSS 0.097f
-cwire__071_ _071_ VSS 1.788f
-cwire__072_ _072_ VSS 3.361f
-cwire__073_ _073_ VSS 1.646f
-cwire__074_ _074_ VSS 0.981f
-cwire__075_ _075_ VSS 0.750f
-cwire__076_ _076_ VSS 0.915f
-cwire__077_ _077_ VSS 1.122f
-cwire__078_ _078_ VSS 0.214f
-cwire__079_ _079_ VSS 0.611f
-cwire__080_ _080_ VSS 3.385f
-cwire__081_ _081_ VSS 1.998f
-cwire__082_ _082_ VSS 0.274f
-cwire__083_ _083_ VSS 6.415f
-cwire__084_ _084_ VSS 0.583f
-cwire__085_ _085_ VSS 0.332f
-cwire__086_ _086_ VSS 0.322f
-cwire__087_ _087_ VSS 3.380f
-cwire_bias_reset_n bias_reset_n VSS 14.648f
-cwire_cal_previous cal_previous VSS 0.238f
-cwire_cal_stage cal_stage VSS 1.128f
-cwire_cal_synced cal_synced VSS 1.205f
-cwire_code_0_ code_0_ VSS 11.560f
-cwire_code_1_ code_1_ VSS 5.353f
-cwire_code_2_ code_2_ VSS 2.063f
-cwire_code_3_ code_3_ VSS 2.117f
-cwire_code_4_ code_4_ VSS 2.459f
-cwire_count_0_ count_0_ VSS 1.765f
-cwire_count_1_ count_1_ VSS 1.319f
-cwire_count_2_ count_2_ VSS 4.838f
-cwire_count_3_ count_3_ VSS 1.814f
-cwire_count_4_ count_4_ VSS 1.067f
-cwire_ready_stage ready_stage VSS 1.254f
-cwire_ready_synced ready_synced VSS 6.370f
-cwire_searching searching VSS 5.811f
-cwire_settled settled VSS 4.889f
-cwire_clknet_1_0__leaf_CLK clknet_1_0__leaf_CLK VSS 9.260f
-cwire_clknet_1_1__leaf_CLK clknet_1_1__leaf_CLK VSS 11.467f
+cwire_CAL CAL VSS 0.458f
+cwire_CLK CLK VSS 4.966f
+cwire_CMP CMP VSS 2.695f
+cwire_CMPON CMPON VSS 0.601f
+cwire_CSB0 CSB0 VSS 0.278f
+cwire_CSB1 CSB1 VSS 0.297f
+cwire_CSB2 CSB2 VSS 0.514f
+cwire_CSB3 CSB3 VSS 0.547f
+cwire_DONE DONE VSS 2.017f
+cwire_EN EN VSS 1.943f
+cwire_ENB ENB VSS 0.349f
+cwire_FSB0 FSB0 VSS 0.341f
+cwire_FSB1 FSB1 VSS 1.239f
+cwire_FSB2 FSB2 VSS 0.887f
+cwire_FSB3 FSB3 VSS 0.683f
+cwire_FSB4 FSB4 VSS 0.717f
+cwire_FSB5 FSB5 VSS 0.514f
+cwire_FSB6 FSB6 VSS 0.242f
+cwire_FSB7 FSB7 VSS 0.854f
+cwire_RDY RDY VSS 1.272f
+cwire_TRIM0 TRIM0 VSS 0.829f
+cwire_TRIM1 TRIM1 VSS 0.306f
+cwire_TRIM2 TRIM2 VSS 0.537f
+cwire__000_ _000_ VSS 0.301f
+cwire__001_ _001_ VSS 3.843f
+cwire__002_ _002_ VSS 0.360f
+cwire__003_ _003_ VSS 0.940f
+cwire__004_ _004_ VSS 2.218f
+cwire__005_ _005_ VSS 0.511f
+cwire__006_ _006_ VSS 1.077f
+cwire__007_ _007_ VSS 0.306f
+cwire__008_ _008_ VSS 0.696f
+cwire__009_ _009_ VSS 0.788f
+cwire__010_ _010_ VSS 0.505f
+cwire__011_ _011_ VSS 0.471f
+cwire__012_ _012_ VSS 1.213f
+cwire__013_ _013_ VSS 0.525f
+cwire__014_ _014_ VSS 0.267f
+cwire__015_ _015_ VSS 0.350f
+cwire__016_ _016_ VSS 0.551f
+cwire__017_ _017_ VSS 1.254f
+cwire__018_ _018_ VSS 1.865f
+cwire__019_ _019_ VSS 0.181f
+cwire__020_ _020_ VSS 2.390f
+cwire__021_ _021_ VSS 4.647f
+cwire__022_ _022_ VSS 6.936f
+cwire__023_ _023_ VSS 0.353f
+cwire__024_ _024_ VSS 10.316f
+cwire__025_ _025_ VSS 0.553f
+cwire__026_ _026_ VSS 0.693f
+cwire__027_ _027_ VSS 2.241f
+cwire__028_ _028_ VSS 0.250f
+cwire__029_ _029_ VSS 0.564f
+cwire__030_ _030_ VSS 3.373f
+cwire__031_ _031_ VSS 4.424f
+cwire__032_ _032_ VSS 0.669f
+cwire__033_ _033_ VSS 2.923f
+cwire__034_ _034_ VSS 2.317f
+cwire__035_ _035_ VSS 0.748f
+cwire__036_ _036_ VSS 0.418f
+cwire__037_ _037_ VSS 0.155f
+cwire__038_ _038_ VSS 0.237f
+cwire__039_ _039_ VSS 0.566f
+cwire__040_ _040_ VSS 0.552f
+cwire__041_ _041_ VSS 0.728f
+cwire__042_ _042_ VSS 1.158f
+cwire__043_ _043_ VSS 0.237f
+cwire__044_ _044_ VSS 0.620f
+cwire__045_ _045_ VSS 0.728f
+cwire__046_ _046_ VSS 0.201f
+cwire__047_ _047_ VSS 1.032f
+cwire__048_ _048_ VSS 0.808f
+cwire__049_ _049_ VSS 0.305f
+cwire__050_ _050_ VSS 0.611f
+cwire__051_ _051_ VSS 0.262f
+cwire__052_ _052_ VSS 0.423f
+cwire__053_ _053_ VSS 1.168f
+cwire__054_ _054_ VSS 0.327f
+cwire__055_ _055_ VSS 1.262f
+cwire__056_ _056_ VSS 0.531f
+cwire__057_ _057_ VSS 0.205f
+cwire__058_ _058_ VSS 2.527f
+cwire__059_ _059_ VSS 1.372f
+cwire__060_ _060_ VSS 6.730f
+cwire__061_ _061_ VSS 2.848f
+cwire__062_ _062_ VSS 4.918f
+cwire__063_ _063_ VSS 2.533f
+cwire_net1 net1 VSS 18.470f
+cwire__065_ _065_ VSS 2.891f
+cwire__066_ _066_ VSS 3.319f
+cwire__067_ _067_ VSS 5.135f
+cwire__068_ _068_ VSS 1.175f
+cwire__069_ _069_ VSS 4.118f
+cwire__070_ _070_ VSS 0.924f
+cwire__071_ _071_ VSS 1.320f
+cwire__072_ _072_ VSS 3.121f
+cwire__073_ _073_ VSS 1.002f
+cwire__074_ _074_ VSS 0.697f
+cwire__075_ _075_ VSS 0.097f
+cwire__076_ _076_ VSS 2.155f
+cwire__077_ _077_ VSS 0.664f
+cwire__078_ _078_ VSS 0.232f
+cwire__079_ _079_ VSS 0.338f
+cwire__080_ _080_ VSS 4.503f
+cwire__081_ _081_ VSS 1.400f
+cwire__082_ _082_ VSS 0.243f
+cwire__083_ _083_ VSS 5.739f
+cwire__084_ _084_ VSS 0.456f
+cwire__085_ _085_ VSS 0.643f
+cwire__086_ _086_ VSS 0.534f
+cwire__087_ _087_ VSS 1.995f
+cwire_bias_reset_n bias_reset_n VSS 0.084f
+cwire_cal_previous cal_previous VSS 0.694f
+cwire_cal_stage cal_stage VSS 1.016f
+cwire_cal_synced cal_synced VSS 3.309f
+cwire_code_0_ code_0_ VSS 8.218f
+cwire_code_1_ code_1_ VSS 4.807f
+cwire_code_2_ code_2_ VSS 1.516f
+cwire_code_3_ code_3_ VSS 2.534f
+cwire_code_4_ code_4_ VSS 2.019f
+cwire_count_0_ count_0_ VSS 0.844f
+cwire_count_1_ count_1_ VSS 0.789f
+cwire_count_2_ count_2_ VSS 3.023f
+cwire_count_3_ count_3_ VSS 1.463f
+cwire_count_4_ count_4_ VSS 1.593f
+cwire_ready_stage ready_stage VSS 1.217f
+cwire_ready_synced ready_synced VSS 4.495f
+cwire_searching searching VSS 4.943f
+cwire_settled settled VSS 5.033f
+cwire_clknet_0_CLK clknet_0_CLK VSS 3.708f
+cwire_clknet_1_0__leaf_CLK clknet_1_0__leaf_CLK VSS 9.286f
+cwire_clknet_1_1__leaf_CLK clknet_1_1__leaf_CLK VSS 9.614f
 .ends mahlo_ctrl

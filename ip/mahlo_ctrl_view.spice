@@ -10,7 +10,7 @@
 * flip-flops start in their reset state, which the cells reach at every start-up while RDY is low,
 * so that an operating point with EN high finds the register at code 16 with no search running.
 * The view draws no supply current; the cell netlist's leakage is read in the whole-IP run.
-* 119 logic cells.
+* 120 logic cells.
 .subckt mahlo_ctrl_view VIN VSS EN TRIM0 TRIM1 TRIM2 CAL CLK RDY CMP
 + ENB DONE CMPON FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 CSB0 CSB1 CSB2 CSB3
 
@@ -39,7 +39,7 @@ bsense_CMP share_CMP 0 V = v(CMP,VSS) / max(v(VIN,VSS), 0.1)
 asense [share_EN share_TRIM0 share_TRIM1 share_TRIM2 share_CAL share_CLK share_RDY share_CMP] [d_EN d_TRIM0 d_TRIM1 d_TRIM2 d_CAL d_CLK d_RDY d_CMP] view_sense
 
 * logic cells
-aDONE__DFFE_PN0P_ d__008_ d_clknet_1_0__leaf_CLK null ~d_bias_reset_n d_DONE null view_reset_flop
+aDONE__DFFE_PN0P_ d__008_ d_clknet_1_0__leaf_CLK null ~d_net1 d_DONE null view_reset_flop
 a_088_ [d_searching d_ready_synced] d__058_ view_nand
 a_089_ d_DONE d__059_ view_inverter
 a_090_ [d__058_ d__059_ d_TRIM0 d_EN] d__060_ view_nand
@@ -155,26 +155,27 @@ a_185__carry [d_count_4_ d__087_] d__004_ view_and
 a_185_ [d_count_4_ d__087_] d__005_ view_xor
 a_186__carry [d_count_3_ d__086_] d__087_ view_and
 a_186_ [d_count_3_ d__086_] d__006_ view_xor
-acal_previous__DFF_PN0_ d_cal_synced d_clknet_1_0__leaf_CLK null ~d_EN d_cal_previous null view_reset_flop
-acal_stage__DFF_PN0_ d_CAL d_clknet_1_0__leaf_CLK null ~d_EN d_cal_stage null view_reset_flop
-acal_synced__DFF_PN0_ d_cal_stage d_clknet_1_0__leaf_CLK null ~d_EN d_cal_synced null view_reset_flop
+acal_previous__DFF_PN0_ d_cal_synced d_clknet_1_0__leaf_CLK null ~d_net1 d_cal_previous null view_reset_flop
+acal_stage__DFF_PN0_ d_CAL d_clknet_1_0__leaf_CLK null ~d_net1 d_cal_stage null view_reset_flop
+acal_synced__DFF_PN0_ d_cal_stage d_clknet_1_0__leaf_CLK null ~d_net1 d_cal_synced null view_reset_flop
 aclkbuf_0_CLK d_CLK d_clknet_0_CLK view_buffer
 aclkbuf_1_0__f_CLK d_clknet_0_CLK d_clknet_1_0__leaf_CLK view_buffer
 aclkbuf_1_1__f_CLK d_clknet_0_CLK d_clknet_1_1__leaf_CLK view_buffer
-acode_0___DFFE_PN0P_ d__011_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_code_0_ null view_reset_flop
-acode_1___DFFE_PN0P_ d__010_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_code_1_ null view_reset_flop
-acode_2___DFFE_PN0P_ d__015_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_code_2_ null view_reset_flop
-acode_3___DFFE_PN0P_ d__014_ d_clknet_1_0__leaf_CLK null ~d_bias_reset_n d_code_3_ null view_reset_flop
-acode_4___DFFE_PN1P_ d__009_ d_clknet_1_0__leaf_CLK ~d_bias_reset_n null d_code_4_ null view_set_flop
-acount_0___DFFE_PN0P_ d__012_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_count_0_ null view_reset_flop
-acount_1___DFFE_PN0P_ d__018_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_count_1_ null view_reset_flop
-acount_2___DFFE_PN0P_ d__013_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_count_2_ null view_reset_flop
-acount_3___DFFE_PN0P_ d__007_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_count_3_ null view_reset_flop
-acount_4___DFFE_PN0P_ d__017_ d_clknet_1_0__leaf_CLK null ~d_bias_reset_n d_count_4_ null view_reset_flop
-aready_stage__DFF_PN0_ d_RDY d_clknet_1_0__leaf_CLK null ~d_bias_reset_n d_ready_stage null view_reset_flop
-aready_synced__DFF_PN0_ d_ready_stage d_clknet_1_0__leaf_CLK null ~d_bias_reset_n d_ready_synced null view_reset_flop
-asearching__DFFE_PN0P_ d__016_ d_clknet_1_0__leaf_CLK null ~d_EN d_searching null view_reset_flop
-asettled__DFF_PN0_ d__000_ d_clknet_1_1__leaf_CLK null ~d_bias_reset_n d_settled null view_reset_flop
+acode_0___DFFE_PN0P_ d__011_ d_clknet_1_1__leaf_CLK null ~d_net1 d_code_0_ null view_reset_flop
+acode_1___DFFE_PN0P_ d__010_ d_clknet_1_1__leaf_CLK null ~d_net1 d_code_1_ null view_reset_flop
+acode_2___DFFE_PN0P_ d__015_ d_clknet_1_1__leaf_CLK null ~d_net1 d_code_2_ null view_reset_flop
+acode_3___DFFE_PN0P_ d__014_ d_clknet_1_0__leaf_CLK null ~d_net1 d_code_3_ null view_reset_flop
+acode_4___DFFE_PN1P_ d__009_ d_clknet_1_0__leaf_CLK ~d_net1 null d_code_4_ null view_set_flop
+acount_0___DFFE_PN0P_ d__012_ d_clknet_1_0__leaf_CLK null ~d_net1 d_count_0_ null view_reset_flop
+acount_1___DFFE_PN0P_ d__018_ d_clknet_1_0__leaf_CLK null ~d_net1 d_count_1_ null view_reset_flop
+acount_2___DFFE_PN0P_ d__013_ d_clknet_1_1__leaf_CLK null ~d_net1 d_count_2_ null view_reset_flop
+acount_3___DFFE_PN0P_ d__007_ d_clknet_1_1__leaf_CLK null ~d_net1 d_count_3_ null view_reset_flop
+acount_4___DFFE_PN0P_ d__017_ d_clknet_1_1__leaf_CLK null ~d_net1 d_count_4_ null view_reset_flop
+aplace1 d_bias_reset_n d_net1 view_buffer
+aready_stage__DFF_PN0_ d_RDY d_clknet_1_0__leaf_CLK null ~d_net1 d_ready_stage null view_reset_flop
+aready_synced__DFF_PN0_ d_ready_stage d_clknet_1_0__leaf_CLK null ~d_net1 d_ready_synced null view_reset_flop
+asearching__DFFE_PN0P_ d__016_ d_clknet_1_1__leaf_CLK null ~d_net1 d_searching null view_reset_flop
+asettled__DFF_PN0_ d__000_ d_clknet_1_1__leaf_CLK null ~d_net1 d_settled null view_reset_flop
 
 * outputs, VIN or VSS behind 2 kOhm
 adrive [d_ENB d_DONE d_CMPON d_FSB0 d_FSB1 d_FSB2 d_FSB3 d_FSB4 d_FSB5 d_FSB6 d_FSB7 d_CSB0 d_CSB1 d_CSB2 d_CSB3] [level_ENB level_DONE level_CMPON level_FSB0 level_FSB1 level_FSB2 level_FSB3 level_FSB4 level_FSB5 level_FSB6 level_FSB7 level_CSB0 level_CSB1 level_CSB2 level_CSB3] view_drive

@@ -13,7 +13,7 @@ MODEL = ROOT / "tb" / "mahlo_ctrl_model.sv"
 # The power-up bench forces named flip-flops, which only the RTL has, so the netlist runs its
 # unforced cases alone.
 BENCHES = {
-    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 32795, 32795),
+    "failures": (ROOT / "tb" / "mahlo_ctrl_tb.sv", 32796, 32796),
     "unknown_outputs": (ROOT / "tb" / "mahlo_ctrl_reset_tb.sv", 72, 72),
     "powerup_failures": (ROOT / "tb" / "mahlo_ctrl_powerup_tb.sv", 34, 2),
 }

@@ -58,15 +58,15 @@ module mahlo_ctrl (
     assign bias_reset_n = EN & RDY;
 
     // Detect a CAL rise after two synchroniser stages
-    // The stages reset low with EN, so that a CAL raised with EN, or held high while EN rises, is an
+    // The stages reset low while EN or RDY is low, so that a CAL held high while RDY rises is an
     // edge. A CAL that stays high starts one search, and only a new rise after it starts another.
     assign start = cal_synced & ~cal_previous & ~searching;
 
-    // Keep the search request through a low RDY
-    // A CAL edge before the bias runs is held until the bias has settled, and a search that
-    // RDY interrupts starts again once RDY is back. EN low drops the request.
-    always_ff @(posedge CLK or negedge EN) begin
-        if (!EN) begin
+    // Synchronise CAL and hold the search request
+    // Reset these with the bias side, since EN may be high from power-up, and RDY low is then the
+    // only reset. A CAL pulse that ends while RDY is low is lost, and RDY low drops a search.
+    always_ff @(posedge CLK or negedge bias_reset_n) begin
+        if (!bias_reset_n) begin
             cal_stage <= 1'b0;
             cal_synced <= 1'b0;
             cal_previous <= 1'b0;

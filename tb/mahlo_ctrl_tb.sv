@@ -102,6 +102,15 @@ module mahlo_ctrl_tb;
             step(5'(MIDDLE), 1'b0, 1'b1, level);
     endtask
 
+    // Raise RDY with CAL high and run the wait for the bias
+    // The CAL stages leave reset with RDY, so the search starts three clocks after the rise, at the
+    // fourth of the 34 clocks before the first decision.
+    task automatic ready_with_cal(logic [2:0] code, logic level = 1'b0);
+        ready_next = 1'b1;
+        idle(START_EDGES, trim_code(1'b1, code), 1'b0);
+        settle(READY_EDGES + SETTLE_CLOCKS - START_EDGES, level);
+    endtask
+
     // Run the decision clocks of one search
     // Unless CAL is held, it falls, rises and falls again during the search, and that rise must be ignored.
     task automatic decide(logic [14:0] pattern, logic hold_cal = 1'b0);
@@ -176,9 +185,7 @@ module mahlo_ctrl_tb;
         idle(3, 5'(MIDDLE), 1'b0);
         enable_next = 1'b1;
         idle(3, trim_code(1'b1, 3'b101), 1'b0);
-        ready_next = 1'b1;
-        idle(READY_EDGES, trim_code(1'b1, 3'b101), 1'b0);
-        settle(SETTLE_CLOCKS);
+        ready_with_cal(3'b101);
         decide(15'h6b1d, 1'b1);
         found = search_code(15'h6b1d, SEARCH_CLOCKS);
         idle(2 * (READY_EDGES + SETTLE_CLOCKS + SEARCH_CLOCKS), found, 1'b1);
@@ -189,9 +196,7 @@ module mahlo_ctrl_tb;
         enable_next = 1'b1;
         cal_next = 1'b1;
         idle(3, trim_code(1'b1, 3'b101), 1'b0);
-        ready_next = 1'b1;
-        idle(READY_EDGES, trim_code(1'b1, 3'b101), 1'b0);
-        settle(SETTLE_CLOCKS);
+        ready_with_cal(3'b101);
         decide(15'h1c63);
         found = search_code(15'h1c63, SEARCH_CLOCKS);
         idle(4, found, 1'b1);
@@ -223,7 +228,19 @@ module mahlo_ctrl_tb;
         idle(READY_EDGES + SETTLE_CLOCKS + 8, trim_code(1'b1, 3'b101), 1'b0);
         close_case("CAL pulse with EN low");
 
-        // Hold a CAL edge before RDY until the bias has settled
+        // Lose a CAL pulse that ends before RDY
+        power_down(2);
+        enable_next = 1'b1;
+        idle(3, trim_code(1'b1, 3'b101), 1'b0);
+        cal_next = 1'b1;
+        idle(4, trim_code(1'b1, 3'b101), 1'b0);
+        cal_next = 1'b0;
+        idle(4, trim_code(1'b1, 3'b101), 1'b0);
+        ready_next = 1'b1;
+        idle(READY_EDGES + SETTLE_CLOCKS + 8, trim_code(1'b1, 3'b101), 1'b0);
+        close_case("CAL pulse with EN high that ends before RDY");
+
+        // Start a search from a CAL raised before RDY and held high
         // The counted comparisons all read high, so a search that decides early reads the low
         // decisions of the wait and finds another code.
         power_down(2);
@@ -231,13 +248,11 @@ module mahlo_ctrl_tb;
         idle(3, trim_code(1'b1, 3'b101), 1'b0);
         raise_cal(trim_code(1'b1, 3'b101), 1'b0, 1'b0);
         idle(10, trim_code(1'b1, 3'b101), 1'b0);
-        ready_next = 1'b1;
-        idle(READY_EDGES, trim_code(1'b1, 3'b101), 1'b0);
-        settle(SETTLE_CLOCKS);
+        ready_with_cal(3'b101);
         decide('1);
         found = search_code('1, SEARCH_CLOCKS);
         idle(4, found, 1'b1);
-        close_case($sformatf("CAL before RDY: found code %0d", found));
+        close_case($sformatf("CAL raised before RDY and held high: found code %0d", found));
 
         // Start a search during the bias wait
         // EN and RDY rise together, CAL rises seven clocks later, and the search starts three
@@ -260,9 +275,7 @@ module mahlo_ctrl_tb;
             enable_next = 1'b1;
             cal_next = 1'b1;
             idle(3, trim_code(1'b1, 3'b101), 1'b0);
-            ready_next = 1'b1;
-            idle(READY_EDGES, trim_code(1'b1, 3'b101), 1'b0);
-            settle(SETTLE_CLOCKS, 1'(level));
+            ready_with_cal(3'b101, 1'(level));
             decide_stuck(1'(level));
             cal_next = 1'b0;
             found = search_code({15{1'(level)}}, SEARCH_CLOCKS);
@@ -291,7 +304,8 @@ module mahlo_ctrl_tb;
             close_case($sformatf("pattern %04h: found code %0d", 15'(pattern), found));
         end
 
-        // Restart a search that RDY interrupts
+        // Drop a search that RDY interrupts
+        // CAL falls with RDY, so no search starts when RDY is back.
         raise_cal(found, 1'b1, 1'b0);
         for (int clock_index = 0; clock_index < 8; clock_index++)
             step(search_code(15'h1234, clock_index), 1'b0, 1'b1, decision(15'h1234, clock_index));
@@ -299,15 +313,11 @@ module mahlo_ctrl_tb;
         ready_next = 1'b0;
         idle(7, trim_code(1'b1, 3'b101), 1'b0);
         ready_next = 1'b1;
-        idle(READY_EDGES, trim_code(1'b1, 3'b101), 1'b0);
-        settle(SETTLE_CLOCKS);
-        decide(15'h4321);
-        found = search_code(15'h4321, SEARCH_CLOCKS);
-        idle(4, found, 1'b1);
-        close_case($sformatf("RDY low during a search: found code %0d", found));
+        idle(READY_EDGES + SETTLE_CLOCKS + 8, trim_code(1'b1, 3'b101), 1'b0);
+        close_case("RDY low during a search");
 
         // Drop a search that EN interrupts
-        raise_cal(found, 1'b1, 1'b0);
+        raise_cal(trim_code(1'b1, 3'b101), 1'b0, 1'b0);
         for (int clock_index = 0; clock_index < 8; clock_index++)
             step(search_code(15'h0f0f, clock_index), 1'b0, 1'b1, decision(15'h0f0f, clock_index));
         cal_next = 1'b0;
