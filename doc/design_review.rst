@@ -387,9 +387,9 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
    * - C4
      - CAL raised before RDY, held high, pulsed for one clock or raised again after DONE could start no search or several.
      - risks the search
-     - The CAL synchroniser resets low with EN, so CAL raised with EN is an edge. A held CAL starts one search, and a new edge after DONE starts another.
+     - The CAL synchroniser resets low while EN or RDY is low, so a CAL held high while RDY rises is an edge. A held CAL starts one search, and a new edge after DONE starts another.
      - logic bench cases in Icarus
-     - 0 failures in 32,795 cases, among them CAL with EN, CAL with EN and RDY together, CAL before RDY, CAL held high, a one-clock CAL and a second CAL after DONE (``signoff sim signoff/mahlo.toml logic``).
+     - 0 failures in 32,796 cases, among them CAL with EN, CAL with EN and RDY together, CAL raised before RDY and held high, a CAL pulse that ends before RDY, a one-clock CAL and a second CAL after DONE (``signoff sim signoff/mahlo.toml logic`` at commit ae3da09).
    * - C5
      - EN and RDY release the flip-flops' resets asynchronously to CLK.
      - note
@@ -437,7 +437,7 @@ The trim search (divider with a fixed tap, comparator and register) was read bef
      - note
      - Stuck-high and stuck-low comparator cases are in the logic bench. The digital view is held to the cell netlist by the bench ctrlview at every corner. The swapped comparator inputs are a planted fault.
      - logic bench; row ctrl_view_mismatches; fault cmp_inputs_swapped
-     - The digital view differs from the cell netlist in no output at any corner, and the planted comparator fault sends the search to code 0 (3.41 to 3.46% error at every corner, run named in the datasheet). A gate-level Icarus bench and the whole search at other corners and at 100 kHz were not run.
+     - The digital view differs from the cell netlist in no output at any corner, and the planted comparator fault sends the search to code 0 (3.41 to 3.46% error at every corner, run named in the datasheet). The flow runs the logic bench on its routed netlist too, and prints its failures, which no row gates. The whole search at other corners and at 100 kHz was not run.
 
 Findings from later runs
 ------------------------
@@ -458,6 +458,12 @@ Findings from later runs
      - Tail floor flat in gm1 over temperature.
      - row phase_margin_crossings
      - 48.2 degrees; 46.0 at worst over the crossings (run named in the datasheet).
+   * - X2
+     - EN high from power-up: CAL and search flip-flops, reset by EN alone, started unasked searches.
+     - risks the search
+     - They reset while EN or RDY is low.
+     - rows logic_powerup, flow_netlist_powerup
+     - 0 of 34 RTL and 2 netlist cases failed (commit ae3da09).
 
 Planted faults
 --------------

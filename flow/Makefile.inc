@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: logic flow ctrl-netlist
 
-# RTL bench and reset test in Icarus
+# RTL bench, reset test and power-up test in Icarus
 logic:
 	$(PYTHON) -m mahlo.logic
 

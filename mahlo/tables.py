@@ -36,6 +36,8 @@ LABELS = {
     "model_flicker_corner": "model's flicker corner over the corner that reaches the noise limit",
     "logic_bench": "control logic bench, failures",
     "logic_reset": "control logic, unknown outputs with EN low",
+    "logic_powerup": "control logic, failed power-up cases with EN high",
+    "flow_netlist_powerup": "flow's netlist, failed power-up cases with EN high",
     "flow_routed": "flow, routing, DRC and antenna violations",
     "flow_slack_slow": "flow, worst slack at the slow corner",
     "flow_slack_fast": "flow, worst slack at the fast corner",

@@ -109,7 +109,7 @@ You need these tools on PATH: `signoff`, the project's sign-off command, ngspice
 | `make fit` | fits the model's card at every corner into build/model/CORNER and compares its noise with the transistors' |
 | `make loadsteps` | runs the model's load steps from 10 uA to 10 mA, edges from 10 ns to 10 us, at every corner, beside the loadstep bench |
 | `make ripple` | runs the model's PSRR from 10 Hz to 10 MHz at no load and 10 mA at every corner, beside the psrr bench |
-| `make logic` | runs the trim search register's Icarus bench and reset test |
+| `make logic` | runs the trim search register's Icarus bench, reset test and power-up test |
 | `make flow` | runs the stock OpenROAD flow on the register into build/flow and writes build/flow/mahlo_ctrl.spice |
 | `make ctrl-netlist` | runs the flow and copies the generated cell netlist over ip/mahlo_ctrl.spice |
 | `python3 -m mahlo.ctrl_view` | writes the register's digital view ip/mahlo_ctrl_view.spice from its cell netlist |
@@ -126,7 +126,7 @@ The headroom bench's log lists every transistor's margin.
 |---|---|
 | ip/ | one SPICE subcircuit a block, hand-written except three generated files: mahlo_ctrl.spice, which mahlo/ctrl_netlist.py writes from the flow, its digital view mahlo_ctrl_view.spice, which mahlo/ctrl_view.py writes from it, and mahlo_fb.spice, which mahlo/divider.py types out; the top level mahlo.spice (analog core, and the core with the cell netlist) and mahlo_view.spice (the core with the digital view, for the analog benches) |
 | rtl/ | mahlo_ctrl.sv, the trim search register and static trim decoder |
-| tb/ | the register's Icarus bench, its reference model and the reset test |
+| tb/ | the register's Icarus bench, its reference model, the reset test and the power-up test |
 | flow/ | config.mk, SDC and slack script of the stock OpenROAD flow |
 | model/ | mahlo.va, the Verilog-A model, and its make fragment |
 | sweeps/ | the model's load-step and ripple decks and their make fragment |

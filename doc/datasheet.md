@@ -138,7 +138,7 @@ TRIM2:0 is read as a two's complement code. With no search since EN rose, it sel
 | step | +3 | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
 | nominal VOUT (V) | 1.230 | 1.220 | 1.210 | 1.200 | 1.190 | 1.180 | 1.170 | 1.160 |
 
-The logic is written in SystemVerilog (rtl/mahlo_ctrl.sv). Its Icarus bench checks the static trim, every comparator pattern of a search and the CAL, RDY and EN cases against a reference model, and its reset test drives EN low with every other input at 0, 1, X and Z. The kit's stock OpenROAD flow places and routes it on sky130hd. In the run named under Figures by corner the bench passed 32,795 cases with 0 failures, the reset test gave 0 unknown outputs, and the flow placed and routed 119 cells, 18 of them flip-flops, with no routing, DRC or antenna violation and a worst slack of 0.73 ns at the slow Liberty corner and 0.23 ns at the fast one with a 5% derate and a 1 MHz clock.
+The logic is written in SystemVerilog (rtl/mahlo_ctrl.sv). Its Icarus bench checks the static trim, every comparator pattern of a search and the CAL, RDY and EN cases against a reference model, and its reset test drives EN low with every other input at 0, 1, X and Z. Its power-up test holds EN high from power-up with no reset, raises RDY 3 us later and runs CLK at 1 MHz, with CAL low and with CAL held high, from each of the 16 states of the CAL and search flip-flops and from unknown. The kit's stock OpenROAD flow places and routes it on sky130hd, and the power-up test's two unforced cases run again on the routed netlist. In `signoff sim signoff/mahlo.toml logic --corner tt`, and the same with `flow`, at commit ae3da09, the bench passed 32,796 cases with 0 failures, the reset test gave 0 unknown outputs, the power-up test failed none of its 34 cases on the RTL and neither of its 2 on the netlist, and the flow placed and routed 120 cells, 18 of them flip-flops, with no routing, DRC or antenna violation and a worst slack of 0.73 ns at the slow Liberty corner and 0.23 ns at the fast one with a 5% derate and a 1 MHz clock.
 
 ## Trim search
 
@@ -146,13 +146,13 @@ A search sets VOUT to 1.20 V to within a step of 2.5 mV, correcting the amplifie
 
 To run a search:
 
-1. Raise EN and keep it high. You may raise CAL at the same time.
+1. Raise EN and keep it high. You may raise CAL at the same time, but then hold it high until DONE, since a CAL pulse that ends before the bias is ready (RDY) is lost.
 2. Run CLK at 100 kHz to 1 MHz. The register counts 32 clocks after the bias is ready before it starts, so that the amplifier has released its output.
 3. Raise CAL. A rising edge starts one search; holding CAL high starts no second one.
 4. Wait for DONE. Each bit takes four clocks: the code is applied, one clock lets the loop settle, and the majority of the next three comparisons decides the bit. The whole search takes 3 clocks of synchronisation and 20 clocks of decisions after the start.
 5. Stop CLK if you like. The code holds until EN falls. A new rising edge of CAL starts a new search from the middle code.
 
-The register resets, and the static trim returns, when EN falls or when the bias is lost (RDY low). The comparator draws current only while a search runs.
+The register is held in reset, with the static trim selected, while EN is low or the bias is not ready (RDY low), also when EN is tied high from power-up. RDY low drops a search that runs, and a CAL that is still high when RDY rises again starts a new one. The comparator draws current only while a search runs.
 
 ```
 EN    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
