@@ -208,6 +208,8 @@ The least margin there is 46.0 degrees with 1 pF (ss transistors with low passiv
 
 The bias block raises RDY once its beta multiplier runs, and the amplifier waits about 5 us more before it releases GATE from VIN and X from VSS. While the hold is on, VOUT is pulled to VSS through a small NMOS, so the output stays near 0 V with IBIAS absent. The output slews up at a rate set by the first-stage current and Cc. With IBIAS arriving 100 us late, VOUT overshoots by 0.27% at worst (ff_hot, run above).
 
+The start-up figures hold for VIN rising from 0 V. If VIN falls below dropout and returns, VOUT follows it down, since the amplifier then drives the pass device fully on, and on VIN's return VOUT overshoots by much more than at start-up until the loop recovers.
+
 ## Layout
 
 The amplifier is 162.2 x 221.8 um (35,985 um2) and the bias block 103.1 x 151.3 um (15,600 um2), from the lvs check of signoff/core.toml. Both pass the kit's KLayout DRC deck and Magic's full rules with no error and match their schematics in netgen. The input pair is in common centroid with dummies inside guard rings, the folding sources, the mirror and the multiplier's mirrors are interdigitated with dummies, and the matched resistors are interleaved with dummies. The picture is made by doc/core_picture.py from the GDS that `make layout` writes.
