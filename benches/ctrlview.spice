@@ -102,6 +102,10 @@ cl_v_csb2 v_csb2 0 3f
 cl_v_csb3 v_csb3 0 3f
 
 .control
+* integrate at ngspice's own truncation tolerance for XSPICE circuits
+* With the configuration's xtrtol of 7, which speeds the analog benches, the cell netlist's count_0
+* flip-flop fell at a CLK breakpoint at ff_hot before the clock had reached it.
+unset xtrtol
 save v(vin) v(c_enb) v(c_done) v(c_cmpon) v(c_fsb0) v(c_fsb1) v(c_fsb2) v(c_fsb3) v(c_fsb4) v(c_fsb5)
 + v(c_fsb6) v(c_fsb7) v(c_csb0) v(c_csb1) v(c_csb2) v(c_csb3) v(v_enb) v(v_done) v(v_cmpon) v(v_fsb0)
 + v(v_fsb1) v(v_fsb2) v(v_fsb3) v(v_fsb4) v(v_fsb5) v(v_fsb6) v(v_fsb7) v(v_csb0) v(v_csb1) v(v_csb2)

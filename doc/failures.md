@@ -268,3 +268,6 @@ The clean-clone `.ci/run` of commit 056af8d with an empty HOME took 36 min 22 s 
 
 ## Search register with EN high from power-up
 The CAL synchroniser, its edge detector and the search flip-flop reset on EN alone, and the other flip-flops on EN and RDY. With EN tied high from power-up, which the pin table allows, RDY low at power-up reset the others but not these four, so they kept their power-up state. In the power-up bench in Icarus (EN high from t = 0, RDY rising 3 us later, CLK at 1 MHz, TRIM 011, CMP high, `python3 -m mahlo.logic` at commit 5cc5e3d), 12 of their 16 forced states started a search with CAL low and left TRIM's code 28, one state with CAL held high started no search, and unforced every select was unknown after RDY: 15 of 34 cases failed, and both unforced cases on the routed netlist. No bench had powered the logic up with EN already high, since the reset test, the logic bench and the digital view all start from a reset. The four flip-flops now reset while EN or RDY is low (commit ae3da09), which loses a CAL pulse that ends before RDY and drops a search that RDY low interrupts.
+
+## Digital view bench at ff_hot after the register's new netlist
+With the cell netlist routed again for the power-up reset, the ctrlview bench found 24 mismatches at ff_hot in the clean-clone `.ci/run` of commit 35bf428 (the cell netlist's search found code 13 and the view 12), while tt, ss_cold and ss_hot read 0. The same deck saved with the count's and code's nets showed the cause: at the CLK breakpoint at 46.5 us the cell netlist's count_0 flip-flop fell from 1.98 V to 0.02 V within 0.4 ns, before its clock leaf had begun to rise, so the register skipped one decision. The run used the configuration's xtrtol of 7, which speeds the analog benches, and the same deck at ngspice's default truncation tolerance for XSPICE circuits (1) read no mismatch. The bench now unsets xtrtol for its transient, and reads 0 mismatches at all four corners (`signoff sim signoff/mahlo.toml ctrlview --corner tt,ss_cold,ss_hot,ff_hot -j 4`, 8 min 39 s against about 6 min for one corner before).
