@@ -493,7 +493,7 @@ Each planted fault is a patch in tests/faults that a ``[[fault]]`` entry applies
    * - TRIM0 and TRIM1 swapped where the static trim is merged into the register's code
      - trim_swap.patch, signoff/mahlo.toml
      - logic_bench
-     - 15 failures in the Icarus bench
+     - 16 failures in the Icarus bench
    * - the register deciding its bits from the least significant up
      - sar_bit_order.patch, signoff/mahlo.toml
      - logic_bench

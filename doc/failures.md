@@ -264,7 +264,7 @@ Figures that no row watches moved with the lower gm1 at light load. At tt on the
 With the degeneration resistors in two rows, the script's bridges between abutted resistor units' poly-resistor implants were missing, and KLayout's deck found 18 gaps of 0.73 um against rpm.2 (0.84 um) in `signoff run signoff/core.toml`. The script looked for neighbours in a list sorted by x, in which the two rows' units alternate. It now sorts the implants by row and then by x.
 
 ## CI time with the crossings and the larger amplifier
-The clean-clone `.ci/run` of commit 056af8d with an empty HOME took 36 min 22 s on 8 cores, over the 30 minutes that CI aims at: `signoff run` took 1,948 s for signoff/mahlo.toml (spec 1,540 s, faults 408 s) and 119 s for signoff/crossings.toml. The last landed run, of commit bb96975 on another machine of the same size, took 25 min 26 s with 1,432 s for signoff/mahlo.toml. On this machine the loop and dc benches at tt (`signoff sim signoff/mahlo.toml loop dc --corner tt --samples 0 -j 2`) took 337 s at commit 46d1315 against 294 s at commit 636755d, run side by side, since the extracted amplifier now carries the Widlar resistor and four resistor quarters where it had halves. The faults' time is set by cc_output_side, which reruns the loop bench at four corners one after the other (407 s). How much of the rest comes from the machine was not measured; the old commit's whole CI was not rerun here.
+The clean-clone `.ci/run` of commit 056af8d with an empty HOME took 36 min 22 s on 8 cores, over the 30 minutes that CI aims at: `signoff run` took 1,948 s for signoff/mahlo.toml (spec 1,540 s, faults 408 s) and 119 s for signoff/crossings.toml. The last landed run, of commit bb96975 on another machine of the same size, took 25 min 26 s with 1,432 s for signoff/mahlo.toml. On this machine the loop and dc benches at tt (`signoff sim signoff/mahlo.toml loop dc --corner tt --samples 0 -j 2`) took 337 s at commit 46d1315 against 294 s at commit 636755d, run side by side, since the extracted amplifier now carries the Widlar resistor and four resistor quarters where it had halves. The faults' time is set by cc_output_side, which reruns the loop bench at four corners one after the other (407 s). How much of the rest comes from the machine was not measured; the old commit's whole CI was not rerun here. The clean-clone `.ci/run` of commit 4c9b7f2, in which the ctrlview bench runs at ngspice's default truncation tolerance, took 35 min 42 s: 1,930 s for signoff/mahlo.toml (spec 1,618 s, faults 312 s) and 114 s for signoff/crossings.toml. It is still over 30 minutes.
 
 ## Search register with EN high from power-up
 The CAL synchroniser, its edge detector and the search flip-flop reset on EN alone, and the other flip-flops on EN and RDY. With EN tied high from power-up, which the pin table allows, RDY low at power-up reset the others but not these four, so they kept their power-up state. In the power-up bench in Icarus (EN high from t = 0, RDY rising 3 us later, CLK at 1 MHz, TRIM 011, CMP high, `python3 -m mahlo.logic` at commit 5cc5e3d), 12 of their 16 forced states started a search with CAL low and left TRIM's code 28, one state with CAL held high started no search, and unforced every select was unknown after RDY: 15 of 34 cases failed, and both unforced cases on the routed netlist. No bench had powered the logic up with EN already high, since the reset test, the logic bench and the digital view all start from a reset. The four flip-flops now reset while EN or RDY is low (commit ae3da09), which loses a CAL pulse that ends before RDY and drops a search that RDY low interrupts.
