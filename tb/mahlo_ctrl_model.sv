@@ -31,6 +31,11 @@ package mahlo_ctrl_model;
         return 5'(MIDDLE + 4 * $signed(trim));
     endfunction
 
+    // Tell whether the active-low selects pick exactly one code
+    function automatic logic selects(logic [7:0] fine_bar, logic [3:0] coarse_bar, logic [4:0] code);
+        return fine_bar === ~(8'b1 << code[2:0]) && coarse_bar === ~(4'b1 << code[4:3]);
+    endfunction
+
     // Majority of three comparisons
     function automatic logic majority(logic [2:0] votes);
         return (int'(votes[0]) + int'(votes[1]) + int'(votes[2])) >= 2;

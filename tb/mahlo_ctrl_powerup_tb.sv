@@ -95,11 +95,6 @@ module mahlo_ctrl_powerup_tb;
         unknown += $countbits(coarse_bar[index], 'x, 'z);
     endfunction
 
-    // Tell whether a register selects one code
-    function automatic logic selects(int index, logic [4:0] code);
-        return fine_bar[index] === ~(8'b1 << code[2:0]) && coarse_bar[index] === ~(4'b1 << code[4:3]);
-    endfunction
-
     // Name a case
     function automatic string name(int index);
         string state;
@@ -139,14 +134,15 @@ module mahlo_ctrl_powerup_tb;
             // comparator must come on once, and the code may leave the trim's only in that search.
             if (edge_index >= FIRST_CHECKED_EDGE)
                 for (int index = 0; index < CASES; index++) begin
+                    logic trimmed;
+                    trimmed = selects(fine_bar[index], coarse_bar[index], trim_code(1'b1, TRIM));
                     unknown_outputs[index] += unknown(index);
                     if (comparator_on[index] === 1'b1 && last_on[index] !== 1'b1)
                         searches[index]++;
                     last_on[index] = comparator_on[index];
-                    if (index < STATES && (!selects(index, trim_code(1'b1, TRIM)) || done[index] !== 1'b0
-                                           || comparator_on[index] !== 1'b0))
+                    if (index < STATES && (!trimmed || done[index] !== 1'b0 || comparator_on[index] !== 1'b0))
                         wrong_codes[index]++;
-                    if (index >= STATES && searches[index] == 0 && !selects(index, trim_code(1'b1, TRIM)))
+                    if (index >= STATES && searches[index] == 0 && !trimmed)
                         wrong_codes[index]++;
                 end
             #(HIGH - CHECK);
@@ -160,7 +156,8 @@ module mahlo_ctrl_powerup_tb;
                 ok = unknown_outputs[index] == 0 && wrong_codes[index] == 0 && searches[index] == 0;
             else
                 ok = unknown_outputs[index] == 0 && wrong_codes[index] == 0 && searches[index] == 1
-                     && done[index] === 1'b1 && selects(index, search_code('1, SEARCH_CLOCKS));
+                     && done[index] === 1'b1
+                     && selects(fine_bar[index], coarse_bar[index], search_code('1, SEARCH_CLOCKS));
             if (!ok)
                 failures++;
             $display("case %0s: %0d unknown, %0d wrong codes, %0d searches, DONE=%b FSB=%b CSB=%b, %0s", name(index),

@@ -53,8 +53,8 @@ module mahlo_ctrl_tb;
     // Only the first mismatch of a case is printed.
     task automatic check(logic [4:0] code, logic expected_done, logic expected_on);
         logic ok;
-        ok = (fine_bar === ~(8'b1 << code[2:0])) && (coarse_bar === ~(4'b1 << code[4:3]))
-             && (done === expected_done) && (comparator_on === expected_on) && (enable_bar === ~enable);
+        ok = selects(fine_bar, coarse_bar, code) && (done === expected_done) && (comparator_on === expected_on)
+             && (enable_bar === ~enable);
         if (!ok && mismatches == 0)
             $display("mismatch at %0t ns: FSB=%b CSB=%b DONE=%b CMPON=%b ENB=%b, expected code %0d DONE=%b CMPON=%b",
                      $time, fine_bar, coarse_bar, done, comparator_on, enable_bar, code, expected_done, expected_on);
